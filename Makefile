@@ -1,13 +1,16 @@
 # crossrect: build the logic, run the rectifier at typical, run the tests and the sign-off
 
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl test typical signoff clean
+.PHONY: all deps rtl layout plots test typical signoff crossings clean
 
-all: rtl
+all: rtl layout
 
 # calibration logic for co-simulation (d_cosim with Icarus)
 rtl: build/rtl/cal_ctrl.vvp
@@ -16,28 +19,51 @@ build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# Python packages that the measurements and their tests import
-deps:
-	$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+# Python packages that the measurements, plots and tests import, in a virtual environment,
+# because the distribution's python3 refuses pip
+deps: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	touch $@
+
+# drawn cells: one Magic script a cell, run in build/layout, writing NAME.mag and NAME.gds
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Magic exits 0 when its script stops on an error, so its log is read too.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/$*.mag
+	cd build/layout && $(MAGIC) ../../$< </dev/null >$*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	! grep -iE '^error|error parsing|^Tcl error' build/layout/$*.log
+	test -s $@
 
 # measurement tests on synthetic waveforms
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 # whole rectifier at the typical corner, figures printed
-typical: deps rtl
+typical: deps rtl layout
 	for bench in startup active reverse; do \
 	  signoff sim signoff/crossrect.toml $$bench --corner tt || exit 1; \
 	done
 
 # every configuration, whole
-signoff: deps rtl
+signoff: deps rtl layout
 	mkdir -p build
 	status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE 'SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
+
+# a PNG of each drawn cell for the datasheet, doc/plots/CELL_layout.png
+plots: layout
+	for cell in $(LAYOUT_CELLS); do klayout -zz -rd cell=$$cell -r tools/plot_layout.py || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: deps rtl layout
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

@@ -157,3 +157,57 @@ The reach figure came from comparator a alone, while comparator b was only print
 samples at ss_cold b reached 1.25 of its reach, beyond the limit, while a stayed within 0.5 (trim bench,
 first decision stage, schematic).
 The figure is now the larger of the two in magnitude, with its sign, and both are still printed.
+
+Stale layout kept after a failed Magic script
+---------------------------------------------
+
+On a second run of the bridge script, ``load bridge`` picked up the earlier ``bridge.mag``, whose
+generated subcells were not saved beside it, and the script stopped on an error. Magic still
+exited 0, so make kept the old GDS. The script now deletes ``bridge.mag`` before it starts, and
+the Makefile deletes the target first and fails on an error line in Magic's log.
+
+Via stacks outside their metal
+------------------------------
+
+The first drawn bridge failed DRC on the B side: the via-stack procedure took the corners of
+mirrored rectangles unsorted, so the via2 regions sat 0.1 um outside their metal 3, and the metal
+2 drops to the control lines stopped 0.03 um short of their via1. The corners are now sorted
+and each drop spans the line's centre by 0.2 um either side (signoff/bridge.toml, DRC).
+
+Passive output read while the servo was still winding
+-----------------------------------------------------
+
+The bridge's passive bench first averaged the rail from 6 to 10 us, while the coil source's
+amplitude servo had still not settled after the rail's charge, so the pins reached 2.84 V
+instead of 2.5 V and the rail read 2.24 V at ff_hot (2.13 V when settled). The window is now 14
+to 18 us, and the figure is printed only when the pin peak is within 1 % of its target
+(bridge_passive bench, extracted).
+
+Bus vias painted as sheets
+--------------------------
+
+The first trim DAC layout showed tp, tn and nb shorted to the substrate in LVS. The bus via calls
+passed their corners in the order x1, x2, y1, y2, which painted via2 and metal 3 sheets across
+the cell. One procedure that takes the net and a y span now makes those calls.
+
+DAC units too far from a tap
+----------------------------
+
+The trim DAC failed rule LU.2 at 85 places: with only a ring of taps around the array, inner
+n-diffusion lay more than 15 um from a p-tap. Each routing channel now has a tap strip along its
+foot, tied to the vss track at every unit (signoff/trim_dac.toml, DRC).
+
+Switched DAC nodes coupling into tn
+-----------------------------------
+
+In the first trim DAC extraction tn had 35 fF to b4 and 13 fF to b3, and those nodes swing by
+most of a volt at each code change during the search. The vss track now runs between tn and the
+switched tracks, which cuts both to under 2 fF (trim_dac extraction).
+
+Trim measurement window missed at the active rail
+-------------------------------------------------
+
+The first run of the residual at the 5.0 V peak's active rail failed its measure in one of two
+samples (trim bench, tt): the fine sweep spanned 1.2 mV below and 0.2 mV above the coarse
+crossing, but raw's steep edge interpolated between 1 mV points can place the coarse crossing
+up to half a step off either way. The fine sweep is now 1.2 mV either side.

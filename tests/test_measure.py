@@ -201,7 +201,7 @@ def synthetic_run(over_a, over_b):
     ipin = 1e-3 * np.sin(phase)
     columns = {
         "time": time, "v(active)": np.full_like(time, 1.8), "v(vccd)": np.full_like(time, 1.8), "v(vinp)": vinp, "v(vinn)": vinn, "v(vr)": vr, "v(vra)": vr,
-        "i(vmeas_pin)": ipin, "i(vmeas_load)": np.full_like(time, 1e-3), "i(vmeas_rail)": np.full_like(time, 50e-6),
+        "i(vmeas_pin)": ipin, "i(vmeas_load)": np.full_like(time, 0.92e-3), "i(vmeas_rail)": np.full_like(time, 50e-6),
         "i(vmeas_vccd)": np.full_like(time, 3e-6), "i(vmeas_out)": pulses(time, 1e-9, 30e-12),
         "v(xdut.xbridge.ga_lead)": gate_a, "v(xdut.xbridge.gb_lead)": gate_b,
         "v(xdut.raw_a)": 3.0 - gate_a, "v(xdut.raw_b)": 3.0 - gate_b,
@@ -236,3 +236,51 @@ def test_post_script_fails_on_missing_table(tmp_path):
                             env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# Rail drift over the measured cycles
+
+@pytest.mark.parametrize("slope", [5e3, -5e3])
+def test_drift_known_answer_both_signs(slope):
+    # 5 V/ms over a window of ten cycles: the last cycle's mean stands 45 mV above the first's
+    time = grid()
+    vr = 3.0 + slope * time
+    start, end = 2 * PERIOD, 12 * PERIOD
+    assert measure.drift(time, vr, start, end, PERIOD) == pytest.approx(slope * 9 * PERIOD, rel=1e-6)
+
+
+def test_drift_needs_two_cycles():
+    time = grid()
+    with pytest.raises(measure.MeasureError):
+        measure.drift(time, np.full_like(time, 3.0), 0.0, 1.5 * PERIOD, PERIOD)
+
+
+def test_post_fails_on_a_rail_still_charging(tmp_path, monkeypatch):
+    columns = synthetic_run(0.1, 0.1)
+    columns["v(vr)"] = 3.0 + 5000.0 * columns["time"]
+    write_table(tmp_path / "active.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        post.active()
+
+
+def test_post_reports_a_settled_rail(tmp_path, monkeypatch):
+    columns = synthetic_run(0.1, 0.1)
+    columns["v(vr)"] = 3.0 + 50.0 * columns["time"]
+    write_table(tmp_path / "active.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.active()["vr_drift_mv"] == pytest.approx(0.45, rel=1e-3)
+
+
+@pytest.mark.parametrize("stored", [20e-12, -20e-12])
+def test_reverse_share_of_a_settled_rail(stored):
+    # 100 pC forward, 7 pC back, and a further 20 pC a cycle into (or out of) the output
+    # capacitor during conduction: the share is that of the 100 pC either way
+    time = grid(points=20000)
+    phase = (time % PERIOD) / PERIOD
+    current = pulses(time, 100e-12 + stored, 7e-12)
+    icap = np.where((phase > 0.2) & (phase < 0.3), stored / (0.1 * PERIOD), 0.0)
+    start, end = measure.last_cycles(time, PERIOD, 10)
+    assert measure.reverse_pct(time, current, start, end, PERIOD, icap=icap) == pytest.approx(7.0, rel=3e-3)
+    unsettled = measure.reverse_pct(time, current, start, end, PERIOD)
+    assert unsettled == pytest.approx(700 / (100 + 1e12 * stored), rel=3e-3)

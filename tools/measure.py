@@ -66,6 +66,13 @@ def mean(time, values, start, end):
     return integral(time, values, start, end) / (end - start)
 
 
+def drift(time, values, start, end, period):
+    """Mean over the last whole cycle of the window less the mean over its first one."""
+    if end - start < 2 * period:
+        raise MeasureError("a drift needs at least two cycles")
+    return mean(time, values, end - period, end) - mean(time, values, start, start + period)
+
+
 def split_integral(time, values, start, end):
     """Integrals of the positive and the negative part (both returned as magnitudes).
 
@@ -129,8 +136,16 @@ def charge_per_cycle(time, iout, start, end, period):
     return forward / cycles, reverse / cycles
 
 
-def reverse_pct(time, iout, start, end, period):
+def reverse_pct(time, iout, start, end, period, icap=None):
+    """Reverse charge over forward charge per cycle, in percent.
+
+    While the rail still rises, part of the forward charge goes into the output capacitor,
+    and a ratio to it reads low. With icap, the current into that capacitor, its net charge
+    is taken off the forward charge, which leaves the charge of a settled rail.
+    """
     forward, reverse = charge_per_cycle(time, iout, start, end, period)
+    if icap is not None:
+        forward -= integral(time, icap, start, end) / round((end - start) / period)
     if forward <= 0:
         raise MeasureError("no forward charge")
     return 100.0 * reverse / forward

@@ -13,6 +13,11 @@ PERIOD = 1e-6
 CYCLES = 10
 HOLD = 5e-9
 
+# The reverse share is taken against the forward charge less what the output capacitor
+# stores over the measured cycles. That holds for a rail that is nearly settled, so a rail
+# still moving by more than 1 % over those cycles fails the run.
+DRIFT_LIMIT = 0.01
+
 
 def table_of(bench, needed):
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -48,15 +53,23 @@ def active(bench="active"):
     if np.any(table["v(active)"][window] < 0.5 * table["v(vccd)"][window]):
         raise measure.MeasureError("active mode does not hold over the measured cycles")
     vinp, vinn, vr = table["v(vinp)"], table["v(vinn)"], table["v(vr)"]
+    rail_drift = measure.drift(time, vr, start, end, PERIOD)
+    if abs(rail_drift) > DRIFT_LIMIT * measure.mean(time, vr, start, end):
+        raise measure.MeasureError(f"the rail moves {1e3 * rail_drift:.1f} mV over the measured cycles")
+    # the output capacitor takes what the rail pin gives beyond the load and the control rail
+    iout = table["i(vmeas_out)"]
+    icap = iout - table["i(vmeas_load)"] - table["i(vmeas_rail)"]
     figures = {
         "vpk_pins": measure.pin_peak(time, vinp, vinn, start, end),
         "vr_mean": measure.mean(time, vr, start, end),
+        "vr_drift_mv": 1e3 * rail_drift,
         "ratio": measure.conversion_ratio(time, vinp, vinn, vr, start, end),
         "efficiency_pct": measure.efficiency_pct(time, vinp, vinn, table["i(vmeas_pin)"], vr,
                                                  table["i(vmeas_load)"], start, end),
         "irail_ua": 1e6 * measure.mean(time, table["i(vmeas_rail)"], start, end),
         "ivccd_ua": 1e6 * measure.mean(time, table["i(vmeas_vccd)"], start, end),
-        "qrev_pct": measure.reverse_pct(time, table["i(vmeas_out)"], start, end, PERIOD),
+        "qrev_pct": measure.reverse_pct(time, iout, start, end, PERIOD, icap=icap),
+        "qrev_unsettled_pct": measure.reverse_pct(time, iout, start, end, PERIOD),
     }
     figures.update(switch_figures(table, start, end))
     return figures
