@@ -6,14 +6,13 @@ comparator delay, supply current and big threshold
 .param vrail=3.3
 .param slope=4.5e6
 
-* bias stand-in: constant-gm reference on the core rail into a diode-connected unit
+* core rail and the project's bias block, comparator legs enabled
 vcc vccd 0 {vdd}
-xbp1 bpa bpa vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbp2 nb bpa vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbn2 bpa nb brs 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbr brs 0 0 sky130_fd_pr__res_high_po w=1 l=180
-xbn1 nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.nodeset v(nb)=0.85 v(bpa)=0.6
+ven en_src 0 {vdd}
+ren en_src en_b 10k
+vbias_rail bias_rail 0 {vrail}
+xbias vccd 0 bias_rail en_b nb nb_det vref bias_ok bias_present bias
+cw_nb nb 0 80f
 
 * rail with its output capacitor
 vsup sup 0 {vrail}

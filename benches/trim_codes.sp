@@ -1,11 +1,10 @@
-crossrect trim code sweep: each comparator's trip point at every code, at a held rail
+crossrect trim code sweep: each comparator's trip point at every code, then the search's rule at DC
 * Body of a deck that tools/trim_bench.py completes with the models and cells.
 .include benches/lib/trim_rig.spice
-.include benches/lib/cal_ctrl_forced.spice
 
-* rails: core from {vdd}, control rail held at 3.3 V
+* rails: core from {vdd}, control rail at the calibration level of a 3.3 V peak
 Vcore vccd 0 {vdd}
-Vrail rail_src 0 3.3
+Vrail rail_src 0 {vcal_3v3}
 Rrail rail_src vra 2
 
 * pins at the rail plus a swept offset
@@ -15,10 +14,17 @@ Rpin_a pin_a_src vinp 100
 Bpin_b pin_b_src 0 V = v(vra) + v(offset)
 Rpin_b pin_b_src vinn 100
 
-* logic outputs set by the bench: bias legs on, no calibration, passive mode
-Ven_b en_b_set 0 {vdd}
-Vcal cal_set 0 0
-Vact act_set 0 0
+* The bench sets what the logic and the shifters would: bias legs on, cal at rail levels
+* through the shifters' output resistance, the codes at core levels through a buffer's.
+Ven_b en_b_src 0 {vdd}
+Ren_b en_b_src en_b 1k
+Vcal cal_on 0 0
+Bcal cal_src 0 V = v(cal_on)*v(vra)
+Bcalb calb_src 0 V = (1 - v(cal_on))*v(vra)
+Rcal_a cal_src cal_a_r 2k
+Rcalb_a calb_src cal_a_rb 2k
+Rcal_b cal_src cal_b_r 2k
+Rcalb_b calb_src cal_b_rb 2k
 Vca0 code_a0 0 0
 Vca1 code_a1 0 0
 Vca2 code_a2 0 0
@@ -29,17 +35,28 @@ Vcb1 code_b1 0 0
 Vcb2 code_b2 0 0
 Vcb3 code_b3 0 0
 Vcb4 code_b4 0 0
-Vnc_en en 0 0
+Rca0 code_a0 ta0 1k
+Rca1 code_a1 ta1 1k
+Rca2 code_a2 ta2 1k
+Rca3 code_a3 ta3 1k
+Rca4 code_a4 ta4 1k
+Rcb0 code_b0 tb0 1k
+Rcb1 code_b1 tb1 1k
+Rcb2 code_b2 tb2 1k
+Rcb3 code_b3 tb3 1k
+Rcb4 code_b4 tb4 1k
 
-* the search deck's clock buffer, idle, so that both decks draw the same mismatch
-Xclock 0 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
+* comparators, DACs and bias only: the trip points at DC depend on nothing else
+xcore vinp vinn vra vccd 0 en_b cal_a_r cal_a_rb cal_b_r cal_b_rb raw_a raw_b big_a big_b
++ nb_det vref bias_ok bias_present ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 trim_core
+cw_raw_a raw_a 0 25f
+cw_raw_b raw_b 0 25f
+cw_big_a big_a 0 15f
+cw_big_b big_b 0 15f
 
-xrig vinp vinn vra vccd 0 por_c bias_ok raw_a_c raw_b_c en_b cal_a cal_b
-+ ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 act trim_rig
-xlogic clk en por_c bias_ok raw_a_c raw_b_c vccd 0 en_b cal_a cal_b
-+ ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 act active
-+ en_b_set cal_set act_set code_a0 code_a1 code_a2 code_a3 code_a4 code_b0 code_b1 code_b2 code_b3 code_b4
-+ cal_ctrl_forced
+.csparam vcal_3v3={vcal_3v3}
+.csparam vcal_5v0={vcal_5v0}
+.csparam vact_5v0={vact_5v0}
 
 .control
 * Loop state lives in shell variables, because each sweep makes a new current plot.
@@ -56,8 +73,8 @@ set rail_half = "$&rail_half_now"
 dc voffset -60m 60m 2m
 let coarse_a = 1
 let coarse_b = 1
-meas dc coarse_a when v(xrig.raw_a)=$rail_half rise=1
-meas dc coarse_b when v(xrig.raw_b)=$rail_half rise=1
+meas dc coarse_a when v(raw_a)=$rail_half rise=1
+meas dc coarse_b when v(raw_b)=$rail_half rise=1
 set coarse_a = "$&coarse_a"
 set coarse_b = "$&coarse_b"
 destroy
@@ -65,9 +82,9 @@ let low = $coarse_a - 1.2e-3
 let top = $coarse_a + 1.2e-3
 dc voffset $&low $&top 0.1m
 let trip = 1
-meas dc trip when v(xrig.raw_a)=$rail_half rise=1
+meas dc trip when v(raw_a)=$rail_half rise=1
 let at_trip = 0
-meas dc at_trip find v(xrig.xcmp_a.d2) at=$&trip
+meas dc at_trip find v(xcore.xcmp_a.d2) at=$&trip
 set last_a = "$&trip"
 set switch_a = "$&at_trip"
 destroy
@@ -75,9 +92,9 @@ let low = $coarse_b - 1.2e-3
 let top = $coarse_b + 1.2e-3
 dc voffset $&low $&top 0.1m
 let trip = 1
-meas dc trip when v(xrig.raw_b)=$rail_half rise=1
+meas dc trip when v(raw_b)=$rail_half rise=1
 let at_trip = 0
-meas dc at_trip find v(xrig.xcmp_b.d2) at=$&trip
+meas dc at_trip find v(xcore.xcmp_b.d2) at=$&trip
 set last_b = "$&trip"
 set switch_b = "$&at_trip"
 destroy
@@ -110,11 +127,11 @@ while $code < 32
   let low = $last_a + 0.2e-3
   let top = $last_a + 2.45e-3
   dc voffset $&low $&top 0.75m
-  let first = v(xrig.xcmp_a.d2)[0]
-  let final = v(xrig.xcmp_a.d2)[length(v(xrig.xcmp_a.d2)) - 1]
+  let first = v(xcore.xcmp_a.d2)[0]
+  let final = v(xcore.xcmp_a.d2)[length(v(xcore.xcmp_a.d2)) - 1]
   if first > $switch_a
     if final < $switch_a
-      meas dc trip when v(xrig.xcmp_a.d2)=$switch_a fall=1
+      meas dc trip when v(xcore.xcmp_a.d2)=$switch_a fall=1
       set last_a = "$&trip"
       set found_a = 1
     end
@@ -123,7 +140,7 @@ while $code < 32
   if $found_a = 0
     dc voffset -60m 60m 0.5m
     let trip = 1
-    meas dc trip when v(xrig.xcmp_a.d2)=$switch_a fall=1
+    meas dc trip when v(xcore.xcmp_a.d2)=$switch_a fall=1
     set last_a = "$&trip"
     destroy
   end
@@ -132,11 +149,11 @@ while $code < 32
   let low = $last_b + 0.2e-3
   let top = $last_b + 2.45e-3
   dc voffset $&low $&top 0.75m
-  let first = v(xrig.xcmp_b.d2)[0]
-  let final = v(xrig.xcmp_b.d2)[length(v(xrig.xcmp_b.d2)) - 1]
+  let first = v(xcore.xcmp_b.d2)[0]
+  let final = v(xcore.xcmp_b.d2)[length(v(xcore.xcmp_b.d2)) - 1]
   if first > $switch_b
     if final < $switch_b
-      meas dc trip when v(xrig.xcmp_b.d2)=$switch_b fall=1
+      meas dc trip when v(xcore.xcmp_b.d2)=$switch_b fall=1
       set last_b = "$&trip"
       set found_b = 1
     end
@@ -145,7 +162,7 @@ while $code < 32
   if $found_b = 0
     dc voffset -60m 60m 0.5m
     let trip = 1
-    meas dc trip when v(xrig.xcmp_b.d2)=$switch_b fall=1
+    meas dc trip when v(xcore.xcmp_b.d2)=$switch_b fall=1
     set last_b = "$&trip"
     destroy
   end
@@ -154,5 +171,137 @@ while $code < 32
   let next = $code + 1
   set code = "$&next"
 end
+* Quiet searches: the logic's rule at DC with cal raised and no noise, keeping a trial bit
+* while raw reads 1. First at the calibration rail of a 3.3 V peak, then
+* at that of a 5.0 V peak, where the trip points are then found again at its active rail.
+alter vcal dc = 1
+set pass = 0
+while $pass < 2
+  if $pass = 0
+    alter vrail dc = $&vcal_3v3
+  else
+    alter vrail dc = $&vcal_5v0
+  end
+  set code_a = 0
+  set code_b = 0
+  set bit = 16
+  while $bit > 0
+    let trial = $code_a + $bit
+    set trial_a = "$&trial"
+    let trial = $code_b + $bit
+    set trial_b = "$&trial"
+    let rest = $trial_a
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca0 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca1 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca2 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca3 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca4 dc = $&level
+    let rest = $trial_b
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb0 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb1 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb2 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb3 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb4 dc = $&level
+    op
+    if v(raw_a) > 0.5*v(vra)
+      set code_a = $trial_a
+    end
+    if v(raw_b) > 0.5*v(vra)
+      set code_b = $trial_b
+    end
+    destroy
+    let next = floor($bit/2)
+    set bit = "$&next"
+  end
+  echo "quiet_code $pass $code_a $code_b"
+  let next = $pass + 1
+  set pass = "$&next"
+end
+
+* trip points at the active rail of a 5.0 V peak with the codes of its calibration rail, as
+* pin over rail like the search deck's
+    let rest = $code_a
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca0 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca1 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca2 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca3 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vca4 dc = $&level
+    let rest = $code_b
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb0 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb1 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb2 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb3 dc = $&level
+    let rest = floor(rest/2)
+    let level = $high*(rest - 2*floor(rest/2))
+    alter vcb4 dc = $&level
+alter vcal dc = 0
+alter vrail dc = $&vact_5v0
+op
+let rail_half_now = 0.5*v(vra)
+set rail_half = "$&rail_half_now"
+destroy
+dc voffset -20m 20m 1m
+let coarse_a = 1
+let coarse_b = 1
+meas dc coarse_a when v(raw_a)=$rail_half rise=1
+meas dc coarse_b when v(raw_b)=$rail_half rise=1
+set coarse_a = "$&coarse_a"
+set coarse_b = "$&coarse_b"
+destroy
+let low = $coarse_a - 1.2e-3
+let top = $coarse_a + 1.2e-3
+dc voffset $&low $&top 0.1m
+let trip = 1
+meas dc trip when v(raw_a)=$rail_half rise=1
+let over = v(vinp) - v(vra)
+let at_pin = 1
+meas dc at_pin find over at=$&trip
+set active_a = "$&at_pin"
+destroy
+let low = $coarse_b - 1.2e-3
+let top = $coarse_b + 1.2e-3
+dc voffset $&low $&top 0.1m
+let trip = 1
+meas dc trip when v(raw_b)=$rail_half rise=1
+let over = v(vinn) - v(vra)
+let at_pin = 1
+meas dc at_pin find over at=$&trip
+set active_b = "$&at_pin"
+destroy
+echo "active_trip_5v0 $active_a $active_b"
 .endc
 .end

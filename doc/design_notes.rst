@@ -211,3 +211,48 @@ The first run of the residual at the 5.0 V peak's active rail failed its measure
 samples (trim bench, tt): the fine sweep spanned 1.2 mV below and 0.2 mV above the coarse
 crossing, but raw's steep edge interpolated between 1 mV points can place the coarse crossing
 up to half a step off either way. The fine sweep is now 1.2 mV either side.
+
+Reverse share read against a rail still charging
+------------------------------------------------
+
+The reverse bench took its ten cycles from 35 to 45 us, and at 5.0 V peak the rail was still
+rising there: by 24 mV over cycles 25 to 35 us at 100 uA and by 10 mV at 20 uA (reverse bench,
+tt, schematic, measured on a run started at 4.6 V). The charge that the output capacitor
+takes counts as forward charge, so a rising rail makes the reverse share read low, by about a
+tenth of itself for 10 mV over ten cycles at 100 uA. The share is now taken against the forward
+charge less the capacitor's net charge over the same cycles (the current at the rail pin less
+the load and control-rail currents), which gives the share of a settled rail, and the bench
+also prints the uncorrected share (qrev_unsettled_pct) and the rail's drift (vr_drift_mv). A run
+whose rail still moves by more than 1 % over the measured cycles fails.
+
+A start from a charged rail discharged it
+-----------------------------------------
+
+To shorten the reverse bench, the output was started at 4.6 V with the coil field still
+building up. With the pins near each other, both PMOS switches and both NMOS of the
+cross-coupled bridge conducted at once, and the rail fell to 3.0 V within 2 us before the
+field took over (reverse bench, tt, schematic). The bench starts from an empty output again.
+
+Brown-out moved earlier missed its row
+--------------------------------------
+
+To shorten the brown-out bench, the core-rail sag was moved from 30 us to 20 us, 5 us after
+active mode was entered. act_ok then fell 1.017 us after the sag began, against 1 us (brownout
+bench, tt, schematic), while the rail was still climbing from its passive level. The sag is
+back at 30 us, where the row was met.
+
+Turn-off offset switched in by the lead gate
+--------------------------------------------
+
+A second attempt at the comparator's turn-off delay made each side of the input pair a
+self-cascode (w=24 l=2 under w=24 l=0.5) and switched a sink of about 2.8 uA from nb onto tp
+while the lead gate was low, about 30 mV of offset at tt. The comparator bench gave 3.78 ns at
+tt, 6.39 ns at ss_cold, 2.73 ns at ss_hot and 3.91 ns at ff_hot (i_ua up to 30.03 at
+ff_hot), and the reverse bench's share fell to 2.85 % at tt and 3.53 % at ss_cold. But the
+offset exceeds the lead's drop for much of a light-load conduction pulse, so the lead turned off
+after its minimum on-time, the body diode carried the rest (pin 821 mV over VR at tt) and raw
+fired again (20 extra raw edges), so it was not taken. Its current also mirrors the bias
+block's PTAT current, so the offset in mV grows about 1.7 times from -40 to 125 C while the
+native delay stays at 10 to 12 ns. The self-cascode cut the trip's drift with rail from 5.1 to
+2.9 mV/V at tt, mostly above 3 V, because at a 1.5 V rail tn sits at 0.26 V and the reference
+sink is near triode.

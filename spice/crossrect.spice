@@ -28,15 +28,17 @@ xlsd VRA VCCD VSS raw_a raw_b por_r raw_a_c raw_b_c por_c ls_dn
 xlogic CLK EN por_c bias_ok raw_a_c raw_b_c VCCD VSS en_b cal_a cal_b
 + ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 act ACTIVE cal_ctrl_cosim
 
-* estimated wire loads
-* switch gates run the length of the bridge (about 300 um of metal 2)
-cw_lead_a lead_a VSS 40f
-cw_main_a main_a VSS 60f
-cw_lead_b lead_b VSS 40f
-cw_main_b main_b VSS 60f
-* mode lines reach all four gate multiplexers
-cw_act_ok act_ok VSS 120f
-cw_act_okb act_okb VSS 120f
+* estimated wire loads between blocks
+* The drawn bridge carries its own share of these nets in its extraction (12 fF on each lead
+* line, 33 fF on each main line, 44 fF on each mode line), so only the runs to it stay here.
+* drive lines from the gate drives to the bridge (about 200 um of metal 2)
+cw_lead_a lead_a VSS 28f
+cw_main_a main_a VSS 27f
+cw_lead_b lead_b VSS 28f
+cw_main_b main_b VSS 27f
+* mode lines from the shifters to the bridge
+cw_act_ok act_ok VSS 76f
+cw_act_okb act_okb VSS 76f
 * comparator to gate drive, shifter and logic
 cw_raw_a raw_a VSS 25f
 cw_raw_b raw_b VSS 25f

@@ -12,9 +12,17 @@ def line(offset, step):
     return [offset + step * (code - 16.5) for code in range(32)]
 
 
-def search(trip_a, trip_b, code_a=16, code_b=16):
+def search(trip_a, trip_b, code_a=16, code_b=16, active_a=0.2, active_b=-0.2):
     return {"search_code_a": code_a, "search_code_b": code_b, "search_trip_a_mv": trip_a,
-            "search_trip_b_mv": trip_b, "search_t_active_us": 30.0}
+            "search_trip_b_mv": trip_b, "search_active_trip_a_mv": active_a,
+            "search_active_trip_b_mv": active_b, "search_t_active_us": 30.0}
+
+
+QUIET = {"quiet_code_a": 16, "quiet_code_b": 16}
+
+
+def figures(trips_a, trips_b, found, quiet=QUIET, active_5v0=(0.1, -0.1), noise_mv=0.2):
+    return trim_figures.figures(trips_a, trips_b, found, quiet, active_5v0, noise_mv)
 
 
 def test_untrimmed_and_step():
@@ -46,13 +54,13 @@ def test_reach_ratio_fails_on_a_dead_dac():
 
 @pytest.mark.parametrize("trip_a,trip_b", [(0.4, -1.1), (-1.1, 0.4)])
 def test_residual_takes_the_worse_comparator(trip_a, trip_b):
-    result = trim_figures.figures(line(2.0, 1.5), line(-3.0, 1.2), search(trip_a, trip_b))
+    result = figures(line(2.0, 1.5), line(-3.0, 1.2), search(trip_a, trip_b))
     assert result["residual_mv"] == pytest.approx(1.1)
 
 
 @pytest.mark.parametrize("step_a,step_b", [(1.5, 1.9), (1.9, 1.5)])
 def test_step_takes_the_worse_comparator(step_a, step_b):
-    result = trim_figures.figures(line(0.0, step_a), line(0.0, step_b), search(0.1, 0.1))
+    result = figures(line(0.0, step_a), line(0.0, step_b), search(0.1, 0.1))
     assert result["lsb_mv"] == pytest.approx(1.9)
 
 
@@ -60,13 +68,13 @@ def test_step_takes_the_worse_comparator(step_a, step_b):
                                                         (-5.4375, 18.5625, 0.75)])
 def test_reach_takes_the_worse_comparator(offset_a, offset_b, expected):
     # 1.5 mV steps: 24.75 mV of room for a positive offset, 21.75 mV for a negative one
-    result = trim_figures.figures(line(offset_a, 1.5), line(offset_b, 1.5), search(0.1, 0.1))
+    result = figures(line(offset_a, 1.5), line(offset_b, 1.5), search(0.1, 0.1))
     assert result["untrimmed_reach"] == pytest.approx(expected)
 
 
 def test_short_trip_list_fails():
     with pytest.raises(trim_figures.FigureError):
-        trim_figures.figures(line(0.0, 1.5)[:31], line(0.0, 1.5), search(0.1, 0.1))
+        figures(line(0.0, 1.5)[:31], line(0.0, 1.5), search(0.1, 0.1))
 
 
 import trim_bench  # noqa: E402
@@ -101,5 +109,61 @@ def test_search_log_needs_every_value():
     log = "search_code_a = 17\nsearch_code_b = 15\nsearch_trip_a_mv = 0.3\nsearch_t_active_us = 20\n"
     with pytest.raises(trim_bench.BenchError):
         trim_bench.search_results(log)
-    values = trim_bench.search_results(log + "search_trip_b_mv = -0.5\n")
+    log += "search_trip_b_mv = -0.5\nsearch_active_trip_a_mv = 0.4\n"
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.search_results(log)
+    values = trim_bench.search_results(log + "search_active_trip_b_mv = -1.25\n")
     assert values["search_trip_b_mv"] == pytest.approx(-0.5)
+    assert values["search_active_trip_b_mv"] == pytest.approx(-1.25)
+
+
+@pytest.mark.parametrize("active_3v3,active_5v0,expected", [((0.3, -2.1), (0.5, 0.4), 2.1),
+                                                            ((0.5, 0.4), (0.3, -2.1), 2.1),
+                                                            ((-1.7, 0.2), (0.6, 1.1), 1.7)])
+def test_active_residual_takes_the_worse_rail_and_side(active_3v3, active_5v0, expected):
+    found = search(0.1, 0.1, active_a=active_3v3[0], active_b=active_3v3[1])
+    result = figures(line(0.0, 1.5), line(0.0, 1.5), found, active_5v0=active_5v0)
+    assert result["residual_active_mv"] == pytest.approx(expected)
+    assert result["residual_mv"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("codes_a,codes_b,expected", [((17, 16), (16, 16), 1.5), ((16, 16), (17, 16), 1.5),
+                                                      ((16, 17), (15, 16), 1.5), ((16, 17), (16, 16), 0.0)])
+def test_noise_shift_is_the_code_choice_seen_on_the_quiet_sweep(codes_a, codes_b, expected):
+    # offset 0.75 mV: code 16 trips at 0.0 mV, code 17 at 1.5 mV, code 15 at -1.5 mV; each pair
+    # is (searched, quiet), and the worse comparator counts
+    trips = line(0.75, 1.5)
+    found = search(0.1, 0.1, code_a=codes_a[0], code_b=codes_b[0])
+    result = figures(trips, trips, found, quiet={"quiet_code_a": codes_a[1], "quiet_code_b": codes_b[1]})
+    assert result["noise_shift_mv"] == pytest.approx(expected)
+    assert result["noise_mv"] == pytest.approx(0.2)
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(trim_figures.FigureError):
+        figures(line(0.0, 1.5), line(0.0, 1.5), search(0.1, 0.1, code_a=32))
+
+
+def quiet_log(with_active=True, active_mv=0.8):
+    lines = ["quiet_code 0 15 18", "quiet_code 1 14 17"]
+    if with_active:
+        lines.append(f"active_trip_5v0 {active_mv * 1e-3} {-0.3e-3}")
+    return "\n".join(lines)
+
+
+def test_quiet_log_read_in_millivolts():
+    quiet, active = trim_bench.quiet_results(quiet_log())
+    assert quiet == {"quiet_code_a": 15, "quiet_code_b": 18}
+    assert active[0] == pytest.approx(0.8)
+    assert active[1] == pytest.approx(-0.3)
+
+
+def test_quiet_log_without_the_active_trip_fails():
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.quiet_results(quiet_log(with_active=False))
+
+
+def test_quiet_log_with_a_failed_crossing_fails():
+    # a failed measure leaves the sentinel of 1 V in place
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.quiet_results(quiet_log(active_mv=1000.0))

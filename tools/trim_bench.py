@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Trim bench: trip points at every code, then a search by the calibration logic, on one sample.
+"""Trim bench: input noise, trip points at every code, then a search by the calibration logic, on one sample.
 
-Both decks hold the same transistors in the same order (benches/lib/trim_rig.spice, then the
-logic's kit buffers), so one seed gives both the same mismatch. The first sweeps each code with
-the bench setting the DAC; the second lets cal_ctrl search and then ramps the pins slowly
-through the rail to find the trip point that the search left.
+The noise deck finds the comparator's input-referred noise by .noise at its trip point. The
+code and search decks hold the same transistors in the same order (benches/lib/trim_rig.spice,
+then the logic's kit buffers), so one seed gives both the same mismatch. The first sweeps each
+code with the bench setting the DAC and applies the search's rule at DC; the second lets
+cal_ctrl search with that noise at the comparator inputs, then ramps the pins slowly through the
+rail to find the trip point that the search left, at the calibration rail and at the active one.
 """
 
 import os
@@ -38,11 +40,16 @@ def inline(path, seen=()):
     return lines
 
 
-def run_deck(name, body):
+def run_deck(name, body, params=None):
     folder = os.environ["SIGNOFF_DIR"]
     lines = inline(body)
     deck = [lines[0], f'.include "{os.environ["SIGNOFF_HEADER"]}"\n', f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n']
-    deck += lines[1:]
+    body_lines = lines[1:]
+    while body_lines and body_lines[-1].strip().lower() in ("", ".end"):
+        body_lines.pop()
+    deck += body_lines
+    deck += [f".param {key}={value:.6g}\n" for key, value in (params or {}).items()]
+    deck.append(".end\n")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.writelines(deck)
@@ -71,24 +78,50 @@ def code_trips(log):
     return [trips[code][0] for code in range(CODES)], [trips[code][1] for code in range(CODES)]
 
 
-def search_results(log):
+def printed(log, needed, deck):
     values = {}
     for line in log.splitlines():
-        match = re.match(r"\s*(search_\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in needed:
             values[match.group(1)] = float(match.group(2))
-    needed = ["search_code_a", "search_code_b", "search_trip_a_mv", "search_trip_b_mv", "search_t_active_us"]
     missing = [name for name in needed if name not in values]
     if missing:
-        raise BenchError(f"the search deck did not give {', '.join(missing)}")
+        raise BenchError(f"the {deck} deck did not give {', '.join(missing)}")
     return values
+
+
+def search_results(log):
+    needed = ["search_code_a", "search_code_b", "search_trip_a_mv", "search_trip_b_mv",
+              "search_active_trip_a_mv", "search_active_trip_b_mv", "search_t_active_us"]
+    return printed(log, needed, "search")
+
+
+def quiet_results(log):
+    """Codes of the quiet search at the 3.3 V peak's calibration rail, and the trip points
+    (mV) at the 5.0 V peak's active rail with the codes of its own calibration rail."""
+    quiet, active = {}, None
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "quiet_code":
+            quiet[int(words[1])] = (int(float(words[2])), int(float(words[3])))
+        elif len(words) == 3 and words[0] == "active_trip_5v0":
+            active = (float(words[1]) * 1e3, float(words[2]) * 1e3)
+    if sorted(quiet) != [0, 1] or active is None:
+        raise BenchError("the code deck did not give the quiet searches")
+    if any(abs(value) > 20 for value in active):
+        raise BenchError("no trip point found at the active rail")
+    return {"quiet_code_a": quiet[0][0], "quiet_code_b": quiet[0][1]}, active
 
 
 def main():
     try:
-        trips_a, trips_b = code_trips(run_deck("trim_codes", "benches/trim_codes.sp"))
-        search = search_results(run_deck("trim_search", "benches/trim_search.sp"))
-        figures = trim_figures.figures(trips_a, trips_b, search)
+        noise = printed(run_deck("trim_noise", "benches/trim_noise.sp"), ["noise_in_mv"], "noise")["noise_in_mv"]
+        codes_log = run_deck("trim_codes", "benches/trim_codes.sp")
+        trips_a, trips_b = code_trips(codes_log)
+        quiet, active_5v0 = quiet_results(codes_log)
+        search_log = run_deck("trim_search", "benches/trim_search.sp", {"noise_sigma": noise * 1e-3})
+        search = search_results(search_log)
+        figures = trim_figures.figures(trips_a, trips_b, search, quiet, active_5v0, noise)
     except (BenchError, trim_figures.FigureError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

@@ -35,10 +35,26 @@ def worse(first, second):
     return first if abs(first) >= abs(second) else second
 
 
-def figures(trips_a, trips_b, search):
+def noise_shift(trips, searched, quiet):
+    """How much farther from zero the noisy search left the trip point than the quiet one did."""
+    return abs(trips[searched]) - abs(trips[quiet])
+
+
+def figures(trips_a, trips_b, search, quiet, active_5v0, noise_mv):
+    """Figures of one sample.
+
+    quiet holds the codes that the search's rule gives at DC without noise, and active_5v0 the
+    trip points (mV) at the active rail of a 5.0 V peak with the codes of its calibration rail.
+    """
     if len(trips_a) != 32 or len(trips_b) != 32:
         raise FigureError("a trip point per code is needed")
     code_a, code_b = int(search["search_code_a"]), int(search["search_code_b"])
+    quiet_a, quiet_b = int(quiet["quiet_code_a"]), int(quiet["quiet_code_b"])
+    for code in (code_a, code_b, quiet_a, quiet_b):
+        if not 0 <= code < 32:
+            raise FigureError(f"code {code} is out of range")
+    active_3v3 = max(abs(search["search_active_trip_a_mv"]), abs(search["search_active_trip_b_mv"]))
+    active_5v0_worst = max(abs(active_5v0[0]), abs(active_5v0[1]))
     return {
         "untrimmed_mv": untrimmed(trips_a),
         "untrimmed_b_mv": untrimmed(trips_b),
@@ -48,7 +64,14 @@ def figures(trips_a, trips_b, search):
         "lsb_mv": max(largest_step(trips_a), largest_step(trips_b)),
         "residual_mv": max(abs(search["search_trip_a_mv"]), abs(search["search_trip_b_mv"])),
         "residual_swept_mv": max(abs(trips_a[code_a]), abs(trips_b[code_b])),
+        "residual_active_mv": max(active_3v3, active_5v0_worst),
+        "residual_active_3v3_mv": active_3v3,
+        "residual_active_5v0_mv": active_5v0_worst,
+        "noise_mv": noise_mv,
+        "noise_shift_mv": max(noise_shift(trips_a, code_a, quiet_a), noise_shift(trips_b, code_b, quiet_b)),
         "code_a": code_a,
         "code_b": code_b,
+        "quiet_code_a": quiet_a,
+        "quiet_code_b": quiet_b,
         "t_active_us": search["search_t_active_us"],
     }

@@ -38,3 +38,8 @@ Vmeas_rail vr vra 0
 Cout vr 0 10n
 Vmeas_load vr load 0
 Bload load 0 I = {iload}*(1 - exp(-v(load)/0.1))
+
+* Whole-circuit runs take reltol 2e-3. Against 1e-3 the active bench at tt moved its ratio by
+* 2e-5, its efficiency by 0.004 points and its reverse share by 0.003 points, and ran in a
+* quarter less time (schematic); the 1 ns step bound of each bench stays.
+.option reltol=2e-3
