@@ -256,3 +256,30 @@ block's PTAT current, so the offset in mV grows about 1.7 times from -40 to 125 
 native delay stays at 10 to 12 ns. The self-cascode cut the trip's drift with rail from 5.1 to
 2.9 mV/V at tt, mostly above 3 V, because at a 1.5 V rail tn sits at 0.26 V and the reference
 sink is near triode.
+
+Detector released by a starved first stage
+------------------------------------------
+
+At the split corners sf_cold and sf_hot the power-on detector released at 1.29 V and 1.02 V of
+rail instead of about 1.63 V, and at sf_hot por went high again between 1.15 V and 0.99 V on
+the way down (detector_thresholds bench, crossings run, schematic). Below about 1.4 V both input
+devices were in triode, the mirror held o1 a few millivolts above d2, and the first stage had
+no gain. The decision then fell to the second stage, whose pull-up was at a shorter length than
+the load diode and carried about twice its current, enough to beat the 78 nA sink, so a starved
+first stage read as a release. The second-stage pull-up is now an eighth of the load diode at
+the same length, so a stage without gain holds por low. A first attempt that only shrank the
+pull-up met every corner, but the falling threshold at sf_hot still moved 55 mV when the pull-up
+was halved again, because headroom and not the divider set it. The input pair is now w=4 l=8
+and the loads w=8 l=2 (same areas), which lowers the tail by about 70 mV and gives the first
+stage gain from about 1.0 V. The rising threshold is now 1.62 to 1.77 V over the sign-off
+corners and the crossings, the falling one 1.52 to 1.65 V, and the release margin against the
+passive output at ss_cold is 179 mV (detector bench). The case is kept as rows in
+signoff/detector.toml, at tt, sf_cold and sf_hot.
+
+Planted divider fault caught by 2 mV
+------------------------------------
+
+The planted fault that miswires one segment of the detector's divider moved the rising threshold
+below its 1.58 V limit only at ff_hot, by 2 mV, both before and after the detector was mended
+(detector_thresholds bench). It moves the falling threshold to 1.48 to 1.49 V at every corner,
+so the fault is now aimed at the detector_fall row.

@@ -26,17 +26,21 @@ xrb11 db10 vss vss sky130_fd_pr__res_high_po w=0.35 l=250
 xmhys vra porb hys vra sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * first stage
-* 32 um2 pair for 2 mV sigma
-xm1 o1 tap tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2 d2 vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 16 um2 loads, 3 mV sigma each
-xm3 d2 d2 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 o1 d2 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32 um2 pair for 2 mV sigma. W/L 1/2 sets the tail low, so the pair stays
+* saturated at the falling threshold at sf_cold.
+xm1 o1 tap tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 d2 vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16 um2 loads, 3 mV sigma each, W/L 4 for a small vsg
+xm3 d2 d2 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4 o1 d2 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * a quarter of the unit current
 xmtail tail nb_det vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage
-xm5 o2 o1 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* An eighth of xm3 at the same length. On a rail too low for the pair, o1
+* rests just above d2 instead of deciding, and xm5 then carries a sixteenth
+* of the tail against xm6's half, so o2 stays low and por stays in reset.
+xm5 o2 o1 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 0.1 uA, the static cost once released
 xm6 o2 nb_det vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
