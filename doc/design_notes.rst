@@ -283,3 +283,15 @@ The planted fault that miswires one segment of the detector's divider moved the 
 below its 1.58 V limit only at ff_hot, by 2 mV, both before and after the detector was mended
 (detector_thresholds bench). It moves the falling threshold to 1.48 to 1.49 V at every corner,
 so the fault is now aimed at the detector_fall row.
+
+Reverse share over the limit once the bridge was drawn
+------------------------------------------------------
+
+With the bridge and the trim DACs simulated from their extracted layouts, the reverse share at
+5.0 V peak and 100 uA rose to 11.15 % at ss_cold (reverse bench, extracted bridge and DACs,
+schematic comparator), against 9.3 % on the schematic before and the specification's 10 %. At
+20 uA it reads 21.6 %. The extracted pins carry about 340 fF of wiring each beside the
+estimate of 150 fF, and the comparator still turns off 11 to 12 ns after the zero crossing.
+The two shares (displacement charge of the larger pin capacitance, current that flows back
+during the late turn-off) were not separated by a run. A faster turn-off is the fix that the
+comparator's turn-off row asks for anyway.
