@@ -41,11 +41,10 @@ ss_cold_res_low  ss       1.62     -40              low
 Results
 -------
 
-The results below are from 2026-12-25 13:20, on commit 5a18ce2 with uncommitted changes in the
-tree. The run took 8.8 minutes with 4 simulations at a time. Figures are shown as the
-testbenches print them, with the unit in the name. Each row is met or missed against its limit
-in the configuration named, and (pending) marks a row that is already open at the sign-off
-corners.
+The results below are from 2026-12-25 14:42, on commit 17bad60. The run took 8.7 minutes with 4
+simulations at a time. Figures are shown as the testbenches print them, with the unit in the
+name. Each row is met or missed against its limit in the configuration named, and (pending)
+marks a row that is already open at the sign-off corners.
 
 Comparator
 ~~~~~~~~~~
@@ -55,14 +54,14 @@ Testbench ``comparator``, rows of signoff/crossrect.toml.
 ===============  ========  =======  =====  ======  ====  ===================  ==================  ==============
 Corner           t_off_ns  t_on_ns  i_ua   big_mv  code  comparator_turn_off  comparator_current  comparator_big
 ===============  ========  =======  =====  ======  ====  ===================  ==================  ==============
-sf_cold          10.97     25.37    14.6   63.71   19    missed (pending)     met                 met
-sf_hot           5.041     44.86    25.33  89.66   21    missed (pending)     met                 met
-fs_cold          4.962     14.7     19.1   52.81   23    missed (pending)     met                 met
-fs_hot           1.397     31.29    29.32  78.73   23    met                  met                 met
-ff_hot_low       1.107     34.12    29.4   88.88   20    met                  met                 met
-ss_cold_high     6.253     18.73    16.14  54.64   24    missed (pending)     met                 met
-ff_hot_res_high  4.77      39.34    20.59  80.66   20    missed (pending)     met                 met
-ss_cold_res_low  4.05      12.65    19.85  58.97   24    missed (pending)     met                 met
+sf_cold          20.27     40.35    14.45  78.61   25    missed (pending)     met                 met
+sf_hot           18.43     52.88    22.3   118.9   20    missed (pending)     met                 met
+fs_cold          16.83     25.84    17.62  67.76   27    missed (pending)     met                 met
+fs_hot           16.77     41.52    25.49  108.4   22    missed (pending)     met                 met
+ff_hot_low       16.53     43.18    26.47  122.8   20    missed (pending)     met                 met
+ss_cold_high     18.41     31.26    14.82  67.68   28    missed (pending)     met                 met
+ff_hot_res_high  17.93     48.49    21     112.2   20    missed (pending)     met                 met
+ss_cold_res_low  16.8      23.39    18.15  73.6    28    missed (pending)     met                 met
 ===============  ========  =======  =====  ======  ====  ===================  ==================  ==============
 
 Gate drive
@@ -109,14 +108,14 @@ Testbench ``detector_thresholds``, rows of signoff/crossrect.toml.
 ===============  ========  ========  =============  =======  ===========  =============  =============
 Corner           v_rise_v  v_fall_v  hysteresis_mv  idet_ua  por_early_v  detector_rise  detector_fall
 ===============  ========  ========  =============  =======  ===========  =============  =============
-sf_cold          1.294     1.518     -224.2         1.083    7.756e-06    missed         met
-sf_hot           1.019     1.512     -493           1.187    3.457e-05    missed         met
-fs_cold          1.777     1.649     127.8          1.023    2.304e-05    met            met
-fs_hot           1.763     1.646     117.8          1.115    3.381e-05    met            met
-ff_hot_low       1.671     1.566     104.6          1.338    3.257e-05    met            met
-ss_cold_high     1.733     1.605     127.2          0.925    2.392e-05    met            met
-ff_hot_res_high  1.649     1.537     112.5          1.034    3.258e-05    met            met
-ss_cold_res_low  1.729     1.612     117.1          1.189    3.399e-05    met            met
+sf_cold          1.63      1.524     106.2          1.079    7.759e-06    met            met
+sf_hot           1.619     1.518     100.8          1.183    3.457e-05    met            met
+fs_cold          1.772     1.651     121.2          1.022    2.304e-05    met            met
+fs_hot           1.761     1.648     112.9          1.112    3.381e-05    met            met
+ff_hot_low       1.669     1.568     101.3          1.334    3.257e-05    met            met
+ss_cold_high     1.727     1.607     120.7          0.9234   2.391e-05    met            met
+ff_hot_res_high  1.647     1.539     108.1          1.031    3.257e-05    met            met
+ss_cold_res_low  1.724     1.613     111.4          1.186    3.398e-05    met            met
 ===============  ========  ========  =============  =======  ===========  =============  =============
 
 Level shifters (ls_up, ls_dn)
@@ -196,8 +195,7 @@ Failures
 
 Each case below must be mended and kept as a row, or listed as open.
 
-- Comparator misses comparator_turn_off (at most 4) at crossings: 10.9691 ns at sf_cold, 5.0413
-  ns at sf_hot, 4.9615 ns at fs_cold, 6.2526 ns at ss_cold_high, 4.77 ns at ff_hot_res_high,
-  4.0503 ns at ss_cold_res_low. The row is already open at the sign-off corners.
-- Power-on detector misses detector_rise (at least 1.58, at most 1.82) at crossings: 1.29375 V
-  at sf_cold, 1.01873 V at sf_hot.
+- Comparator misses comparator_turn_off (at most 4) at every crossing: 20.275 ns at sf_cold,
+  18.4338 ns at sf_hot, 16.8296 ns at fs_cold, 16.7726 ns at fs_hot, 16.5341 ns at ff_hot_low,
+  18.4139 ns at ss_cold_high, 17.9255 ns at ff_hot_res_high, 16.8004 ns at ss_cold_res_low. The
+  row is already open at the sign-off corners.
