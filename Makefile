@@ -5,6 +5,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+# ngspice's d_cosim runs the logic on Icarus 13's runtime, which refuses files from an older
+# compiler, and some machines keep an older iverilog on PATH too
+IVERILOG := $(shell for tool in $$(which -a iverilog); do $$tool -V 2>&1 | grep -q 'version 13' && { echo $$tool; break; }; done)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -16,8 +20,9 @@ all: rtl layout
 rtl: build/rtl/cal_ctrl.vvp
 
 build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
+	@test -n "$(IVERILOG)" || { echo "no Icarus Verilog 13 on PATH"; exit 1; }
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	$(IVERILOG) -g2012 -o $@ $<
 
 # Python packages that the measurements, plots and tests import, in a virtual environment,
 # because the distribution's python3 refuses pip

@@ -295,3 +295,24 @@ estimate of 150 fF, and the comparator still turns off 11 to 12 ns after the zer
 The two shares (displacement charge of the larger pin capacitance, current that flows back
 during the late turn-off) were not separated by a run. A faster turn-off is the fix that the
 comparator's turn-off row asks for anyway.
+
+Turn-off offset armed within each conduction
+--------------------------------------------
+
+The third attempt at the comparator's turn-off delay takes the offset current from the clamp's
+Vgs across a 335 kohm res_high_po (about 2.8 uA at the trip), which falls with temperature while
+the pair's current and its n*kT/q rise, so the offset holds at 35 to 41 mV over the four
+corners (DC, code 16). It engages only once the lead's drop has passed an arm level in that
+conduction, so a pulse that never reaches the offset keeps its native turn-off of about 11 ns,
+and it leaves once big has asked for the main segment, whose lower resistance would turn the
+same millivolts into an eight times larger current. On the schematic the comparator bench, with
+a pin crest between the arm level and big, gave 2.80 ns at tt and ss_cold but 4.52 ns at ss_hot
+and 7.95 ns at ff_hot, and the reverse bench's share fell to 2.66 % at tt and 2.51 % at ss_cold
+with no extra raw edge and the pin at most 75 mV over VR. At the hot corners the arm level and
+big follow the PTAT bias, so a pulse that arms crests about 70 mV above the offset's trip, tp
+rises to 1.16 V and takes 15 ns to recover after the offset crossing. Three failures were met on
+the way. Arming through inverters on the detector drain came after the crest at a 5.0 V rail
+(12.3 ns at tt), so each state is now set straight from its detector's drain. A state node read
+by 1 um inverters rested half set at the bench's on level and drew 28.9 uA at ss_cold, so the
+inverters are 4 um long (17.7 uA). A 240 ns crest raised the current at tt to 24.4 uA, so the
+crest is 50 ns.

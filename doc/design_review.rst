@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and with short estimates from the kit's model cards, and
 reported only faults they could show. The plan was fixed for each one. A second reading of the
-plan and the specification later added two cases (S1 and S2). The table gives each failing
-case, its severity, the fix, and the row or run that covers it now.
+plan and the specification later added two cases (S1 and S2). A review of the first whole
+circuit, with its corner figures, added T1 to T9. The table gives each failing case, its
+severity, the fix or the reason for none, and the row or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +122,78 @@ case, its severity, the fix, and the row or run that covers it now.
      - The benches also count edges at the raw comparator output and report how far a pin
        stands above VR for 5 ns while its lead gate is off.
      - own rows raw_stability and pin_over_vr
+   * - T1
+     - serious
+     - Reverse share 9.3 % at ss_cold against 10 %, and the comparator turns off 10.5 to 11.8 ns
+       after the zero crossing against its 4 ns share (reverse and comparator benches,
+       schematic). Once the bridge was drawn the share rose to 11.15 % at ss_cold (extracted
+       bridge and DACs).
+     - Not fixed yet. Three attempts are recorded in the design notes: the first decision stage,
+       a turn-off offset switched in by the lead gate (rejected, it cut light-load pulses
+       short), and an offset from the clamp's Vgs across a poly resistor, armed within each
+       conduction and dropped once the main segment joins, which met 2.8 ns at tt and ss_cold
+       but not the hot corners (4.52 and 7.95 ns) on the schematic. The reverse bench now also
+       prints the share at 20 uA and takes it against a settled rail.
+     - comparator_turn_off and reverse_charge, both pending with their figures;
+       reverse_charge_light (printed)
+   * - T2
+     - serious
+     - The trip moves about 5 mV per volt of rail, and calibration runs at the passive rail while
+       active mode runs 0.26 V (3.3 V peak) to 0.40 V (5.0 V peak) higher.
+     - The trim bench now reads each sample's residual at the active rail. A self-cascode pair
+       cut the drift to 2.9 mV/V at tt, mostly above 3 V, and is not in the comparator yet,
+       because at a 1.5 V rail the reference sink falls into triode.
+     - own row residual_active (trim bench, 30 samples a corner), pending
+   * - T3
+     - serious
+     - trim_reach -1.24 at ss_cold, and the step spreads about twice over corners because the
+       DAC unit follows the bias block's PTAT current, not the pair's gm.
+     - The trim was run again on the drawn comparator and DAC (fourth attempt). A unit current
+       that does not follow temperature (a reference voltage across a resistor) is the next
+       step; it needs a new bias leg.
+     - trim_reach, trim_step (trim bench)
+   * - T4
+     - serious
+     - The trim search ran without noise.
+     - The trim bench sizes each sample's input-referred noise by .noise at the trip point, with
+       the DAC at code 0 so that no fully-on switch is in the path, and runs the search with
+       seeded trrandom sources of that size at both comparator inputs. It prints the noise and
+       how far the noisy search's code moved the residual, both marked as estimates from .noise.
+     - own rows trim_noise and trim_noise_shift (printed)
+   * - T5
+     - minor
+     - The comparator bench took its bias from a stand-in, and benches/trim.sp was no longer
+       used.
+     - The comparator bench is biased by the bias block; trim.sp is removed.
+     - comparator bench
+   * - T6
+     - serious
+     - With the distribution's python3 first on PATH, pip refuses to install, so make test and
+       CI failed on a fresh machine.
+     - A virtual environment under build/venv holds numpy, pytest and matplotlib, and the
+       Makefile, the post scripts and the trim bench use it.
+     - .ci/run with an empty HOME and the distribution's python3 first on PATH
+   * - T7
+     - minor
+     - Junction perimeters of the bridge's large devices disagreed with their areas.
+     - Areas and perimeters are now the sums over the drawn fingers, and the drawn bridge is
+       simulated from its extraction.
+     - LVS and extraction of the bridge (signoff/bridge.toml)
+   * - T8
+     - serious
+     - Nothing had run at the crossings of the ranges.
+     - make crossings runs each block's shortest bench at eight crossings and writes
+       doc/crossings.rst. It found the detector releasing at 1.0 to 1.3 V at sf, which is
+       mended and kept as rows at sf_cold and sf_hot.
+     - doc/crossings.rst; signoff/detector.toml
+   * - T9
+     - serious
+     - CI took 59 minutes on 8 cores. A whole-circuit transient (active bench, tt) took 655 s:
+       79,931 accepted and 17,758 rejected time points, 3.4 iterations a point, two thirds of
+       the time in device evaluation, and about 1 s in the co-simulated logic's thread.
+     - Whole-circuit runs at reltol 2e-3 (a quarter faster, figures within 0.004 points), the
+       trim search at reltol 3e-3, the trim code sweep on the comparators, DACs and bias alone
+       (12 s instead of about 50 s a sample). Starting the reverse bench from a charged rail and
+       moving the brown-out sag earlier were tried and dropped (design notes).
+     - CI's printed wall time and slowest runs
+

@@ -73,27 +73,34 @@ bench and flow), are listed in signoff/pending with their figures and reasons.
 Everything is set up on a fresh machine by two commands:
 
 ```
-make typical    # builds the logic and runs start-up, active and reverse benches at tt
+make typical    # builds the logic and the layouts, runs start-up, active and reverse benches at tt
 make test       # the measurement tests (pytest)
 ```
 
-`make signoff` runs every configuration in signoff/ whole, as CI does (`.ci/run`).
+`make signoff` runs every configuration in signoff/ whole, as CI does (`.ci/run`). `make layout`
+draws the bridge, the comparator and the trim DAC into build/layout, `make plots` draws their
+pictures for the datasheet, and `make crossings` runs each block's shortest bench at the
+crossings of the ranges and writes doc/crossings.rst (outside CI, about 9 minutes on 8 cores).
 
 The project needs these tools on the machine: ngspice 45 (with XSPICE and d_cosim), Icarus
-Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`,
-the sign-off command. `signoff run signoff/crossrect.toml` simulates every bench at every
-corner and holds each figure to the specification's limits. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints.
+Verilog 13, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv
+module (make puts numpy, pytest and matplotlib into build/venv), and `signoff`, the sign-off
+command. `signoff run signoff/crossrect.toml` simulates every bench at every corner and holds
+each figure to the specification's limits; signoff/bridge.toml, comparator.toml and
+trim_dac.toml judge each drawn cell (DRC, LVS, extraction and one row on the cell), and
+signoff/detector.toml keeps the detector's rows at the split corners that once broke it. The
+last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block and the top level crossrect.spice, hand-written except trim_dac.spice, which spice/trim_dac.py writes |
+| layout/ | one Magic script a drawn cell (bridge, comparator, trim DAC), placing the kit's generated devices |
 | rtl/ | cal_ctrl.sv, the start-up calibration controller |
-| benches/ | ngspice decks, one for each figure, and their shared harness in benches/lib |
-| tools/ | measurements on the benches' waveforms, the trim bench and the datasheet plot |
-| tests/ | pytest tests of the measurements on synthetic waveforms |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet with its plot, design review, design notes |
+| benches/ | ngspice decks, one for each figure, their shared harness in benches/lib, and crossings.toml for the crossing runs |
+| tools/ | measurements on the benches' waveforms, the trim bench, the crossings runner, the datasheet plots and CI's list of slowest runs |
+| tests/ | pytest tests of the measurements on synthetic waveforms, and the planted faults in tests/faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheet with its plots, design review, design notes, crossings record |
