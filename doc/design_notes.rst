@@ -316,3 +316,14 @@ the way. Arming through inverters on the detector drain came after the crest at 
 by 1 um inverters rested half set at the bench's on level and drew 28.9 uA at ss_cold, so the
 inverters are 4 um long (17.7 uA). A 240 ns crest raised the current at tt to 24.4 uA, so the
 crest is 50 ns.
+The third attempt was then drawn (layout clean in DRC and LVS, 128 x 82 um), and extracted it
+turned off 17.5 ns after the crossing at tt, 19.0 ns at ss_cold and 18.7 ns at ff_hot, no better
+than the comparator without the offset, with 29.1 uA at ff_hot (comparator bench, extracted).
+The arm detector's drain d4 fell about 4.5 times slower than on the schematic, so the armed
+state reached only 1.5 V before the crest ended: the schematic with the extracted capacitances
+added as grounded capacitors gave 16.9 ns, and with d4 at 3.5 fF and arm at 10 fF it gave 7.7
+ns. A tighter placement brought d4 to 6.4 fF and arm to 17.9 fF but still turned off at 15 to
+19 ns, and a dip on d3 at turn-on half set the joined state and raised the current at ff_hot to
+30.8 uA. The arm stage needs more current in its detector and set devices and a joined state
+that never rests mid-rail before it can be drawn, so the comparator in the design is still the
+one without the offset, and the turn-off row stays open with three attempts.
