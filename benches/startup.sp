@@ -6,7 +6,8 @@ crossrect start-up from an empty output at 2.5 V peak and 20 uA
 
 .control
 save v(vccd) v(active) v(vr)
-stop when v(active) > 0.9
+* above half of the highest core rail (1.98 V), so the measure below always finds its crossing
+stop when v(active) > 1.4
 run
 let half = 0.5*vecmax(v(vccd))
 meas tran t_active when v(active)=half rise=1

@@ -6,7 +6,7 @@ crossrect trim search by the calibration logic with input noise, then each compa
 * rails: core from {vdd}; the control rail sits at the calibration level of a 3.3 V peak and
 * moves to its active level once the first trip points are measured
 Vcore vccd 0 {vdd}
-Brail rail_src 0 V = {vcal_3v3} + ({vact_3v3} - {vcal_3v3})*min(max((v(ramp) - 22m)/5m, 0), 1)
+Brail rail_src 0 V = {vcal_3v3} + ({vact_3v3} - {vcal_3v3})*min(max((v(ramp) - 42m)/5m, 0), 1)
 Rrail rail_src vra 2
 
 * 4 MHz clock through a standard-cell buffer
@@ -15,7 +15,7 @@ Rclock clock_src clock_in 200
 Venable en_src 0 {vdd}
 Renable en_src en 1k
 
-* Pins 10 mV below the rail, then slow ramps to 10 mV above it once active mode is entered:
+* Pins 20 mV below the rail, then slow ramps to 20 mV above it once active mode is entered:
 * the first at the calibration rail, the second after the step to the active rail.
 * 10 mV/us puts a comparator delay of 10 ns at 0.1 mV.
 .param noise_sigma=0 noise_step=50n
@@ -24,8 +24,8 @@ Rramp ramp 0 1e12
 Bramp 0 ramp I = v(active) > {0.5*vdd} ? 10k : 0
 Cramp2 ramp2 0 1
 Rramp2 ramp2 0 1e12
-Bramp2 0 ramp2 I = v(ramp) > 30m ? 10k : 0
-Boffset offset 0 V = v(ramp) < 20m ? v(ramp) - 10m : v(ramp2) - 10m
+Bramp2 0 ramp2 I = v(ramp) > 50m ? 10k : 0
+Boffset offset 0 V = v(ramp) < 40m ? v(ramp) - 20m : v(ramp2) - 20m
 
 * Input noise of each comparator, sized by the trim bench from a .noise run and held for
 * noise_step, long against the comparator's own response and short against a bit's clocks.
@@ -49,7 +49,7 @@ xlogic clk en por_c bias_ok raw_a_c raw_b_c vccd 0 en_b cal_a cal_b
 .option reltol=3e-3
 .control
 save v(ramp) v(ramp2) v(vinp) v(vinn) v(vra) v(vccd) v(active) v(xrig.raw_a) v(xrig.raw_b) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4)
-stop when v(ramp2) > 21m
+stop when v(ramp2) > 41m
 run
 let half = 0.5*vecmax(v(vccd))
 meas tran t_active when v(active)=half rise=1

@@ -41,8 +41,9 @@ Waveforms
 
 .. image:: plots/active_tt.png
 
-The active bench at tt (schematic): 3.3 V peak, 1 mA, from an empty output. ACTIVE rises at
-15 us, after which the rail climbs from its passive level to about 3.11 V. The right panel shows
+The active bench at tt (bridge, comparators and DACs extracted, the rest schematic), from the
+sign-off run: 3.3 V peak, 1 mA, from an empty output. ACTIVE rises at 15 us, after which the
+rail climbs from its passive level to about 3.03 V (ratio 0.918). The right panel shows
 the last three cycles with the pin current. The plot is drawn by tools/plot_active.py from the
 bench's waveform file.
 
@@ -64,7 +65,7 @@ GDS that ``make layout`` writes.
      - multi-finger switches of 10 um fingers, 8 um metal 3 trunks for the pins and VR, guard
        rings on every device, the 10 pF snubber as six MIM units
    * - comparator
-     - see signoff/comparator.toml
+     - 98.7 x 59.6 um
      - input pair ABBA with end dummies, sinks and input switches in matched rows with dummies
    * - trim_dac
      - 145.7 x 61.2 um

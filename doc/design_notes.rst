@@ -327,3 +327,47 @@ ns. A tighter placement brought d4 to 6.4 fF and arm to 17.9 fF but still turned
 30.8 uA. The arm stage needs more current in its detector and set devices and a joined state
 that never rests mid-rail before it can be drawn, so the comparator in the design is still the
 one without the offset, and the turn-off row stays open with three attempts.
+
+Search at ss_cold misled once the DAC and comparator were drawn
+---------------------------------------------------------------
+
+With the comparators and DACs simulated from their extractions, the logic's search at ss_cold
+left residuals up to 6.7 mV, and in one sample of 30 (sample 21) it chose code 15 for both
+comparators where the search's rule applied at DC chose 17 and 28, so comparator b's trip lay
+at -10.1 mV, outside the bench's ramp window, and the sample gave no figure (trim bench,
+sign-off run). Both codes are 01111, the most significant bit rejected and every later one
+kept, which points at the first decision rather than at noise (0.12 to 0.19 mV at ss_cold by
+.noise). The noisy search and the rule at DC differed by up to 7.35 mV of residual at ss_cold,
+against at most 0.89 mV at the other corners. A likely cause is that each DAC switch sits in
+the drain path: while a bit is off its node falls to ground, and closing it recharges the 127
+fF of bit 4's extracted wiring and junctions from tp, at the slowest corner within the bit's
+1 us. This was not confirmed by a run. The ramps that read the trip points now span 20 mV
+either side of the rail, so such a sample is measured and fails its row instead of voiding the
+run. On the schematic the same search left at most 1.28 mV at ss_cold.
+
+Fourth attempt on the trim reach
+--------------------------------
+
+The trim was run again over 30 samples a corner on the drawn comparator and DAC (sign-off run,
+extracted). The reach figure is -1.12 at ss_cold as mean less three sigma and within -0.51 to
+0.83 elsewhere, the largest step 1.86 mV at ff_hot and the smallest 0.91 mV at ss_cold, so the
+step still spreads about twofold and the row stays open. The comparator's input pair was not
+changed this time, since the turn-off attempts were not taken. The step follows the bias
+block's PTAT current through both the pair's gm in weak inversion and the DAC unit, so it goes
+as n*kT/q, and a pair deeper in weak inversion cannot bring the spread below about 1.7. A unit
+current that does not follow temperature, for example a reference voltage across a resistor in
+a new bias leg, is the next attempt.
+
+Attempts on the comparator's turn-off
+-------------------------------------
+
+The comparator_turn_off row (4 ns) stays open with three recorded attempts, each described
+above:
+
+#. The diode-and-read decision stage with the keeper on tp: 10.3 to 11.8 ns over corners on the
+   schematic (comparator bench), 16.9 to 18.5 ns once drawn (extracted).
+#. A turn-off offset switched in by the lead gate, with a self-cascode pair: 2.7 to 6.4 ns on
+   the schematic, rejected because it cut light-load pulses short.
+#. An offset from the clamp's Vgs across a poly resistor, armed within each conduction: 2.80 ns
+   at tt and ss_cold, 4.52 and 7.95 ns at the hot corners on the schematic, 17.5 to 19.0 ns
+   once drawn.

@@ -29,32 +29,41 @@ and the comparator sees a large i*R signal at turn-off.
 
 ## Results
 
-All figures come from the schematic (nothing is drawn yet), from `signoff run
-signoff/crossrect.toml`. Each row gives the typical value and the worst of the four corners
-(tt; ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 125 C; ff_hot at 1.98 V and 125 C). The
-specification asks for several rows on the extracted core, so these rows still stand on the
-schematic until the layout exists.
+The figures come from one `signoff run` of every configuration in signoff/ on a clean clone
+(the sign-off run that preceded the last commit, 2026-12-25). The bridge, both comparators and
+both trim DACs are simulated from their extracted layouts (capacitance only); the bias,
+detector, gate drives, level shifters and the logic's buffers are schematics with estimated wire
+loads between blocks. Each row gives the typical value and the worst of the four corners (tt;
+ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 125 C; ff_hot at 1.98 V and 125 C).
 
 | figure (bench) | limit | tt | worst over corners |
 |---|---|---|---|
 | time to active mode from empty, 2.5 V peak, 20 uA (startup) | at most 100 us | 15.0 us | 16.8 us (ss_cold) |
-| conversion ratio, 3.3 V peak, 1 mA (active) | at least 0.85 | 0.941 | 0.928 (ss_hot) |
-| efficiency, 3.3 V peak, 1 mA (active) | at least 72 % (85 % stretch at tt) | 91.3 % | 89.8 % (ss_hot) |
-| reverse charge, 5.0 V peak, 100 uA (reverse) | at most 10 % | 8.3 % | 9.3 % (ss_cold) |
-| comparator turn-off delay, trimmed, 4.5 mV/ns (comparator) | at most 4 ns (own row) | 10.5 ns | 11.8 ns (ss_cold), not met |
+| conversion ratio, 3.3 V peak, 1 mA (active) | at least 0.85 | 0.918 | 0.902 (ss_hot) |
+| efficiency, 3.3 V peak, 1 mA (active) | at least 72 % (85 % stretch at tt) | 87.9 % | 86.4 % (ff_hot) |
+| reverse charge, 5.0 V peak, 100 uA, settled rail (reverse) | at most 10 % | 19.6 %, not met | 24.3 % (ss_cold), not met |
+| reverse charge, 5.0 V peak, 20 uA (reverse, printed at tt, ss_cold, ss_hot) | at most 10 % | 33.9 % | 40.6 % (ss_cold) |
+| comparator turn-off delay, trimmed, 4.5 mV/ns (comparator) | at most 4 ns (own row) | 16.9 ns | 18.5 ns (ss_cold), not met |
+| comparator current with its DAC (comparator) | at most 30 uA (own row) | 19.3 uA | 26.9 uA (ff_hot) |
 | extra gate edges, 5.0 V peak, 100 uA (reverse) | 0 | 0 | 0 |
-| rail current beyond the load, 3.3 V peak, 1 mA (active) | at most 180 uA at tt | 40 uA | |
-| core-rail current in active mode (active, reported) | none | 6.1 uA | |
-| untrimmed offset sigma, comparator a, 30 samples (trim, reported) | none | 3.3 mV | 3.4 mV |
-| residual offset after calibration, 30 samples (trim) | at most 3 mV | 0.70 mV | 1.28 mV (ss_cold) |
-| largest trim step, 30 samples (trim) | at most 2 mV | 1.36 mV | 1.82 mV (ff_hot) |
-| untrimmed offset over reach, mean plus or minus 3 sigma (trim) | within -1 to 1 | -0.65 to 0.76 | -1.24 (ss_cold), not met |
-| detector release margin, 2.5 V peak, 20 uA, EN low (detector) | at least 0 at ss_cold | | 131 mV (ss_cold) |
+| rail current beyond the load, 3.3 V peak, 1 mA (active) | at most 180 uA at tt | 43.7 uA | 52.7 uA (ff_hot, reported) |
+| core-rail current in active mode (active, reported) | none | 6.1 uA | 8.9 uA (ff_hot) |
+| untrimmed offset sigma, 30 samples (trim, reported) | none | 3.35 mV | 3.50 mV (ff_hot) |
+| residual offset after calibration, 30 samples (trim) | at most 3 mV | 1.30 mV | 6.7 mV (ss_cold), not met |
+| residual offset at the active rail, 30 samples (trim, own row) | at most 3 mV | 3.12 mV, not met | 7.5 mV (ss_cold), not met |
+| comparator input noise, estimate from .noise (trim, reported) | none | 0.12 to 0.22 mV | 0.55 mV (ss_hot) |
+| largest trim step, 30 samples (trim) | at most 2 mV | 1.39 mV | 1.86 mV (ff_hot) |
+| untrimmed offset over reach, mean plus or minus 3 sigma (trim) | within -1 to 1 | -0.51 to 0.83 | -1.12 (ss_cold), not met |
+| detector release margin, 2.5 V peak, 20 uA, EN low (detector) | at least 0 at ss_cold | | 185 mV (ss_cold) |
+| detector rising threshold, slow ramp (detector_thresholds) | 1.58 to 1.82 V | 1.69 V | 1.69 to 1.71 V; 1.62 V at sf_hot (signoff/detector.toml) |
 | bias settling from a VCCD ramp (bias) | at most 20 us | 2.1 us | 2.4 us (ss_cold) |
-| cold start from 2.2 V peak (startup, stretch) | at most 100 us at tt | 16.5 us | |
+| cold start from 2.2 V peak (startup, stretch) | at most 100 us at tt | 16.0 us | |
 
-Rows not met, and the parts not built yet (the layout, the real-number model, the logic's own
-bench and flow), are listed in signoff/pending with their figures and reasons.
+The trim figures are taken over the samples that gave a figure in that run: one ss_cold sample
+(of 30) lay outside the bench's ramp window then, which is now wider. Rows not met, and the
+parts not built yet (the real-number model, the logic's own bench and flow), are listed in
+signoff/pending with their figures and reasons. The drawn cells' own configurations
+(signoff/bridge.toml, comparator.toml, trim_dac.toml) pass DRC, LVS and their rows.
 
 ## Ports
 
