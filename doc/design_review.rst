@@ -194,6 +194,9 @@ severity, the fix or the reason for none, and the row or run that covers it now.
      - Whole-circuit runs at reltol 2e-3 (a quarter faster, figures within 0.004 points), the
        trim search at reltol 3e-3, the trim code sweep on the comparators, DACs and bias alone
        (12 s instead of about 50 s a sample). Starting the reverse bench from a charged rail and
-       moving the brown-out sag earlier were tried and dropped (design notes).
+       moving the brown-out sag earlier were tried and dropped (design notes). Not met yet: with
+       the drawn cells, the detector configuration and the light-load reverse runs added, a
+       clean-clone run of .ci/run took 3986 s, the whole-circuit reverse and active runs of 12 to
+       15 minutes each being scheduled last.
      - CI's printed wall time and slowest runs
 
