@@ -49,7 +49,7 @@ ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 125 C; ff_hot at 1.98 V and 12
 | rail current beyond the load, 3.3 V peak, 1 mA (active) | at most 180 uA at tt | 43.7 uA | 52.7 uA (ff_hot, reported) |
 | core-rail current in active mode (active, reported) | none | 6.1 uA | 8.9 uA (ff_hot) |
 | untrimmed offset sigma, 30 samples (trim, reported) | none | 3.35 mV | 3.50 mV (ff_hot) |
-| residual offset after calibration, 30 samples (trim) | at most 3 mV | 1.30 mV | 6.7 mV (ss_cold), not met |
+| residual offset after calibration, 30 samples (trim) | at most 3 mV | 1.30 mV | 9.4 mV (ss_cold), not met |
 | residual offset at the active rail, 30 samples (trim, own row) | at most 3 mV | 3.12 mV, not met | 7.5 mV (ss_cold), not met |
 | comparator input noise, estimate from .noise (trim, reported) | none | 0.12 to 0.22 mV | 0.55 mV (ss_hot) |
 | largest trim step, 30 samples (trim) | at most 2 mV | 1.39 mV | 1.86 mV (ff_hot) |
@@ -59,8 +59,9 @@ ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 125 C; ff_hot at 1.98 V and 12
 | bias settling from a VCCD ramp (bias) | at most 20 us | 2.1 us | 2.4 us (ss_cold) |
 | cold start from 2.2 V peak (startup, stretch) | at most 100 us at tt | 16.0 us | |
 
-The trim figures are taken over the samples that gave a figure in that run: one ss_cold sample
-(of 30) lay outside the bench's ramp window then, which is now wider. Rows not met, and the
+In that run one ss_cold sample (of 30) lay outside the trim bench's ramp window, which is now
+wider; its residual, 9.4 mV at ss_cold (sample 21), is from the run on the final commit, and the
+other trim figures are over the samples of the first run. Rows not met, and the
 parts not built yet (the real-number model, the logic's own bench and flow), are listed in
 signoff/pending with their figures and reasons. The drawn cells' own configurations
 (signoff/bridge.toml, comparator.toml, trim_dac.toml) pass DRC, LVS and their rows.
