@@ -73,130 +73,163 @@ proc gate_bar {x nf lo hi} {
 proc mirror {x} { return [expr {2 * $::centre - $x}] }
 
 # floorplan
-set trunk 8.0
 set centre 69.24
-set yn 73.0
-set yp [expr {$yn + 15.2}]
-set cap_y [expr {$yn - 40.44}]
+set yp 93.0
 
 set nmos sky130_fd_pr__nfet_g5v0d10v5
 set pmos sky130_fd_pr__pfet_g5v0d10v5
 
-# ---------------------------------------------------------------- lower pair
-# MN2 (drain VINP) sits by the VINP trunk, MN1 by the VINN trunk. Each takes its gate from the
-# far pin on a met1 bar along its own contact row and across the other device's free edge.
-set nf_n 30
-set x_mn2 [expr {$trunk + 2.0 + [ring_half $nf_n]}]
-set x_mn1 [mirror $x_mn2]
-device $nmos xmn2 $x_mn2 $yn w 10 l 0.5 nf $nf_n botc 0 grc 1 viagr 70
-device $nmos xmn1 $x_mn1 $yn w 10 l 0.5 nf $nf_n topc 0 glc 1 viagl 70
+# ---------------------------------------------------------------- power row
+# Both devices of a side share one set of band rows. Odd rows carry the pin from its trunk over
+# the NMOS and PMOS drains. Even rows carry VSS from the NMOS sources to a met4 column beside
+# it, and VR from the PMOS sources to the bar in the middle. Long fingers keep the extracted
+# netlist short, because Magic extracts every finger as a transistor of its own.
+set nf_n 8
+set w_n [expr {300.0 / $nf_n}]
+set nf_lead 2
+set w_p [expr {80.0 / $nf_lead}]
+set nf_main [expr {round(560 / $w_p)}]
 
-set n_bands {{-4.75 -2.75 0} {-2.25 -0.25 1} {0.25 2.25 0} {2.75 4.75 1}}
-set plate_left [expr {$x_mn2 + [ring_half $nf_n] + 1.5}]
+set switch_bottom [expr {$yp - $w_p / 2.0}]
+set switch_top [expr {$yp + $w_p / 2.0}]
+
+# 2 um bands on a 2.5 um pitch over the PMOS stripes
+set rows {}
+for {set k 0} {($k + 1) * 2.5 <= $w_p} {incr k} {
+    set lo [expr {$switch_bottom - 0.03 + 2.5 * $k}]
+    lappend rows [list $lo [expr {$lo + 2.0}] [expr {$k % 2}]]
+}
+
+# The lead sits under its gate strap (58.95), with the main beside it towards the trunk. The
+# NMOS stands 4.5 um outside the n-well, and the pin trunk closes the row, though never closer
+# to the middle than the snubber array (93.72 um wide) allows.
+set x_lead 58.95
+set x_main [expr {$x_lead - [ring_half $nf_lead] - [ring_half $nf_main]}]
+set vr_left [expr {$x_lead + [ring_half $nf_lead] + 2.0}]
+set well_left [expr {min(34.0, $x_main - [ring_half $nf_main] - 1.5)}]
+set x_mn2 [expr {$well_left - 4.5 - [ring_half $nf_n]}]
+set x_mn1 [mirror $x_mn2]
+set trunk [expr {min($x_mn2 - [ring_half $nf_n] - 2.0, $centre - 93.72 / 2.0 - 2.5)}]
+set edge [expr {$trunk - 8.0}]
+
+# The NMOS stands on the PMOS's bottom edge, so that its gate pads stay under the first pin row
+# whatever its finger length.
+set y_n [expr {$switch_bottom + 1.25 + $w_n / 2.0}]
+set n_rows {}
+foreach row $rows {
+    lassign $row lo hi
+    if {$lo >= $y_n - $w_n / 2.0 + 0.25 && $hi <= $y_n + $w_n / 2.0 + 0.05} {
+        lappend n_rows $row
+    }
+}
+
+# ---------------------------------------------------------------- NMOS pair
+# MN2 (drain VINP) sits by the VINP trunk, MN1 by the VINN trunk.
+device $nmos xmn2 $x_mn2 $y_n w $w_n l 0.5 nf $nf_n topc 0 grc 1 viagr 70
+device $nmos xmn1 $x_mn1 $y_n w $w_n l 0.5 nf $nf_n topc 0 glc 1 viagl 70
+
+# source rows to the VSS columns, guard rings tied on the way
+set column_left [expr {$x_mn2 + [ring_half $nf_n] + 1.5}]
+set column_right [expr {$column_left + 4.0}]
 foreach {x side} [list $x_mn2 1 $x_mn1 -1] {
-    lassign [band_span $x $nf_n 1] drain_lo drain_hi
     lassign [band_span $x $nf_n 0] source_lo source_hi
-    foreach b $n_bands {
-        lassign $b lo hi parity
-        set lo [expr {$yn + $lo}]
-        set hi [expr {$yn + $hi}]
+    set ring_x [expr {$x + $side * [ring_half $nf_n]}]
+    foreach row $n_rows {
+        lassign $row lo hi parity
         band $x $nf_n $parity $lo $hi
-        if {$side == 1} {
-            set pin_end 0.0
-            set plate_end $plate_left
-        } else {
-            set pin_end [mirror 0.0]
-            set plate_end [mirror $plate_left]
-        }
         if {$parity == 1} {
-            set far [expr {$side == 1 ? $drain_hi : $drain_lo}]
-            stack $pin_end $lo $far $hi metal2 metal3
+            continue
+        }
+        paint_rect metal1 [expr {$ring_x - 0.16}] $lo [expr {$ring_x + 0.16}] $hi
+        paint_rect via1 [expr {$ring_x - 0.13}] [expr {$lo + 0.06}] [expr {$ring_x + 0.13}] [expr {$hi - 0.06}]
+        if {$side == 1} {
+            stack $source_lo $lo $column_right $hi metal2 metal3
+            stack $column_left $lo $column_right $hi metal3 metal4
         } else {
-            set near [expr {$side == 1 ? $source_lo : $source_hi}]
-            stack $near $lo $plate_end $hi metal2 metal3
+            stack [mirror $column_right] $lo $source_hi $hi metal2 metal3
+            stack [mirror $column_right] $lo [mirror $column_left] $hi metal3 metal4
         }
     }
 }
 
-# VSS plate between the pair; guard rings tied through the source bands
-paint_rect metal3 $plate_left [expr {$yn - 4.75}] [mirror $plate_left] [expr {$yn + 4.75}]
-foreach x [list [expr {$x_mn2 + [ring_half $nf_n]}] [expr {$x_mn1 - [ring_half $nf_n]}]] {
-    paint_rect metal1 [expr {$x - 0.16}] [expr {$yn + 0.25}] [expr {$x + 0.16}] [expr {$yn + 2.25}]
-    paint_rect via1 [expr {$x - 0.13}] [expr {$yn + 0.31}] [expr {$x + 0.13}] [expr {$yn + 2.19}]
-}
+# Cross-coupled gates on two runners under the row. VINP runs on met1 from its trunk to MN1 and
+# VINN on met2 from MN2 to its trunk, so MN2's drop crosses the VINP runner on another layer.
+set gate_lo [expr {$y_n - $w_n / 2.0 - 0.6}]
+set gate_hi [expr {$y_n - $w_n / 2.0 - 0.005}]
+set gate_mid [expr {($gate_lo + $gate_hi) / 2.0}]
+set runner_p [expr {$switch_bottom - 1.6}]
+set runner_n [expr {$runner_p - 1.2}]
+gate_bar $x_mn2 $nf_n $gate_lo $gate_hi
+gate_bar $x_mn1 $nf_n $gate_lo $gate_hi
 
-# cross-coupled gates
-gate_bar $x_mn2 $nf_n [expr {$yn + 5.005}] [expr {$yn + 5.6}]
-paint_rect metal1 $x_mn2 [expr {$yn + 5.3}] [mirror 0.0] [expr {$yn + 5.6}]
-stack [mirror $trunk] [expr {$yn + 5.3}] [mirror 0.0] [expr {$yn + 6.3}] metal1 metal3
-gate_bar $x_mn1 $nf_n [expr {$yn - 5.6}] [expr {$yn - 5.005}]
-paint_rect metal1 0.0 [expr {$yn - 5.6}] $x_mn1 [expr {$yn - 5.3}]
-stack 0.0 [expr {$yn - 6.3}] $trunk [expr {$yn - 5.3}] metal1 metal3
+paint_rect metal1 [expr {$x_mn1 - 0.3}] $runner_p [expr {$x_mn1 + 0.3}] $gate_hi
+paint_rect metal1 $edge $runner_p [expr {$x_mn1 + 0.3}] [expr {$runner_p + 0.6}]
+stack $edge $runner_p $trunk [expr {$runner_p + 0.6}] metal1 metal3
 
-# ---------------------------------------------------------------- upper switches
-# Lead and main segments share guard ring, n-well and bands: drains to the pin trunk on the
-# outside, sources to the VR bar in the middle.
-set nf_main 56
-set nf_lead 8
-set x_main [expr {$trunk + 2.0 + [ring_half $nf_main]}]
-set x_lead [expr {$x_main + [ring_half $nf_main] + [ring_half $nf_lead]}]
-set vr_left [expr {$x_lead + [ring_half $nf_lead] + 2.0}]
+paint_rect via1 [expr {$x_mn2 - 0.13}] [expr {$gate_mid - 0.13}] [expr {$x_mn2 + 0.13}] [expr {$gate_mid + 0.13}]
+paint_rect metal2 [expr {$x_mn2 - 0.3}] $runner_n [expr {$x_mn2 + 0.3}] [expr {$gate_mid + 0.3}]
+paint_rect metal2 [expr {$x_mn2 - 0.3}] $runner_n [mirror $edge] [expr {$runner_n + 0.6}]
+stack [mirror $trunk] $runner_n [mirror $edge] [expr {$runner_n + 0.6}] metal2 metal3
 
+# ---------------------------------------------------------------- PMOS switches
+# Lead and main segments share guard ring, n-well and rows.
 foreach {x_m x_l side} [list $x_main $x_lead 1 [mirror $x_main] [mirror $x_lead] -1] {
     set tag [expr {$side == 1 ? "a" : "b"}]
-    device $pmos xmp${tag}_main $x_m $yp w 10 l 0.5 nf $nf_main botc 0
+    device $pmos xmp${tag}_main $x_m $yp w $w_p l 0.5 nf $nf_main botc 0
     if {$side == 1} {
-        device $pmos xmp${tag}_lead $x_l $yp w 10 l 0.5 nf $nf_lead botc 0 viagr 70
+        device $pmos xmp${tag}_lead $x_l $yp w $w_p l 0.5 nf $nf_lead botc 0 viagr 70
+        set outer [lindex [band_span $x_l $nf_lead 1] 1]
+        set inner [lindex [band_span $x_m $nf_main 0] 0]
+        set pin_end $edge
     } else {
-        device $pmos xmp${tag}_lead $x_l $yp w 10 l 0.5 nf $nf_lead botc 0 viagl 70
+        device $pmos xmp${tag}_lead $x_l $yp w $w_p l 0.5 nf $nf_lead botc 0 viagl 70
+        set outer [lindex [band_span $x_l $nf_lead 1] 0]
+        set inner [lindex [band_span $x_m $nf_main 0] 1]
+        set pin_end [mirror $edge]
     }
-    set p_bands {{-5.03 -3.03 0} {-2.53 -0.53 1} {-0.03 1.97 0} {2.47 4.47 1}}
-    foreach b $p_bands {
-        lassign $b lo hi parity
-        set lo [expr {$yp + $lo}]
-        set hi [expr {$yp + $hi}]
+
+    # pin rows from the trunk, VR rows to the bar with the n-well ring tied on the way
+    set ring_x [expr {$x_l + $side * [ring_half $nf_lead]}]
+    foreach row $rows {
+        lassign $row lo hi parity
         band $x_m $nf_main $parity $lo $hi
         band $x_l $nf_lead $parity $lo $hi
-        if {$side == 1} {
-            set outer [lindex [band_span $x_l $nf_lead 1] 1]
-            set inner [lindex [band_span $x_m $nf_main 0] 0]
-            set pin_end 0.0
-            set bar_end $centre
-        } else {
-            set outer [lindex [band_span $x_l $nf_lead 1] 0]
-            set inner [lindex [band_span $x_m $nf_main 0] 1]
-            set pin_end [mirror 0.0]
-            set bar_end $centre
-        }
         if {$parity == 1} {
             stack $pin_end $lo $outer $hi metal2 metal3
         } else {
-            stack $inner $lo $bar_end $hi metal2 metal3
+            paint_rect metal1 [expr {$ring_x - 0.16}] $lo [expr {$ring_x + 0.16}] $hi
+            paint_rect via1 [expr {$ring_x - 0.13}] [expr {$lo + 0.06}] [expr {$ring_x + 0.13}] [expr {$hi - 0.06}]
+            stack $inner $lo $centre $hi metal2 metal3
         }
     }
-    # n-well ring to VR through the source band
-    set ring_x [expr {$x_l + $side * [ring_half $nf_lead]}]
-    paint_rect metal1 [expr {$ring_x - 0.16}] [expr {$yp - 0.03}] [expr {$ring_x + 0.16}] [expr {$yp + 1.97}]
-    paint_rect via1 [expr {$ring_x - 0.13}] [expr {$yp + 0.03}] [expr {$ring_x + 0.13}] [expr {$yp + 1.91}]
-    gate_bar $x_m $nf_main [expr {$yp + 5.025}] [expr {$yp + 5.6}]
-    gate_bar $x_l $nf_lead [expr {$yp + 5.025}] [expr {$yp + 5.6}]
+    gate_bar $x_m $nf_main [expr {$switch_top + 0.025}] [expr {$switch_top + 0.6}]
+    gate_bar $x_l $nf_lead [expr {$switch_top + 0.025}] [expr {$switch_top + 0.6}]
 }
 
 # VR bar
-paint_rect metal3 $vr_left [expr {$yp - 5.03}] [mirror $vr_left] [expr {$yp + 4.47}]
+paint_rect metal3 $vr_left [expr {$switch_bottom - 0.03}] [mirror $vr_left] [expr {$switch_top - 0.53}]
 
 # one n-well over every PMOS
-set well_top [expr {$yp + 20.0}]
-paint_rect nwell [expr {$trunk + 1.5}] [expr {$yp - 6.31}] [mirror [expr {$trunk + 1.5}]] $well_top
+set well_top [expr {$switch_top + 15.0}]
+paint_rect nwell $well_left [expr {$switch_bottom - 1.31}] [mirror $well_left] $well_top
+
+# ---------------------------------------------------------------- VSS
+# NMOS columns down to a met4 bus under the runners
+set vss_bottom [expr {$runner_n - 4.5}]
+set vss_top [lindex $n_rows end 1]
+paint_rect metal4 $column_left $vss_bottom $column_right $vss_top
+paint_rect metal4 [mirror $column_right] $vss_bottom [mirror $column_left] $vss_top
+paint_rect metal4 $column_left $vss_bottom [mirror $column_left] [expr {$vss_bottom + 4.0}]
+set cap_y [expr {$vss_bottom - 0.5 - 32.48}]
 
 # ---------------------------------------------------------------- gate multiplexers
 # Per side, left to right: main drive strap, main TG, gate strap, passive TG, opposite-pin strap,
 # passive lead TG, lead gate strap, lead drive TG, lead drive strap. Each TG is a PMOS in the
 # switch well with its NMOS above, and every strap is a met3 column.
-set mux_p_bottom [expr {$yp + 7.835}]
-set line_okb [expr {$yp + 21.0}]
-set line_ok [expr {$yp + 22.2}]
-set mux_n_top [expr {$yp + 35.12}]
+set mux_p_bottom [expr {$switch_top + 2.835}]
+set line_okb [expr {$switch_top + 16.0}]
+set line_ok [expr {$switch_top + 17.2}]
+set mux_n_top [expr {$switch_top + 30.12}]
 set vinp_line [expr {$mux_n_top + 1.5}]
 set vinn_line [expr {$mux_n_top + 4.0}]
 set top [expr {$mux_n_top + 6.0}]
@@ -269,11 +302,16 @@ foreach side {1 -1} {
     # straps: gate straps drop onto the switch gate bars, the opposite-pin strap rises to its line
     foreach {x net} $straps_a {
         set xs [expr {$side == 1 ? $x : [mirror $x]}]
-        set bottom [expr {$yp + 11.0}]
+        set bottom [expr {$switch_top + 6.0}]
         set upper [expr {$mux_n_top + 0.5}]
         if {$net in {ga_main ga_lead}} {
-            set bottom [expr {$yp + 5.025}]
-            stack [expr {$xs - 0.6}] $bottom [expr {$xs + 0.6}] [expr {$yp + 5.6}] metal1 metal3
+            set bottom [expr {$switch_top + 0.025}]
+            stack [expr {$xs - 0.6}] $bottom [expr {$xs + 0.6}] [expr {$switch_top + 0.6}] metal1 metal3
+            set target [expr {$net eq "ga_main" ? $x_main : $x_lead}]
+            if {$side == -1} {
+                set target [mirror $target]
+            }
+            paint_rect metal1 $xs $bottom $target [expr {$switch_top + 0.6}]
         }
         if {$net eq "opposite"} {
             set line [expr {$side == 1 ? $vinn_line : $vinp_line}]
@@ -288,54 +326,54 @@ foreach side {1 -1} {
 paint_rect metal1 34.0 $line_okb [mirror 34.0] [expr {$line_okb + 0.6}]
 paint_rect metal1 34.0 $line_ok [mirror 34.0] [expr {$line_ok + 0.6}]
 
-# NMOS multiplexer rings to VSS: a met1 rail along their tops, then met4 down the middle to the plate
+# NMOS multiplexer rings to VSS: a met1 rail along their tops, then met4 down the middle to the bus
 paint_rect metal1 37.0 [expr {$mux_n_top - 0.115}] [mirror 37.0] [expr {$mux_n_top + 0.4}]
 stack [expr {$centre - 2.0}] [expr {$mux_n_top - 0.115}] [expr {$centre + 2.0}] [expr {$mux_n_top + 1.0}] metal1 metal4
-paint_rect metal4 [expr {$centre - 2.0}] [expr {$yn - 4.0}] [expr {$centre + 2.0}] [expr {$mux_n_top + 1.0}]
-stack [expr {$centre - 2.0}] [expr {$yn - 4.0}] [expr {$centre + 2.0}] [expr {$yn + 4.0}] metal3 metal4
+paint_rect metal4 [expr {$centre - 2.0}] $vss_bottom [expr {$centre + 2.0}] [expr {$mux_n_top + 1.0}]
 
 # pin lines to the opposite side's multiplexers
-paint_rect metal4 0.0 $vinp_line [expr {[mirror 53.6] + 0.6}] [expr {$vinp_line + 2.0}]
-paint_rect metal4 [expr {53.6 - 0.6}] $vinn_line [mirror 0.0] [expr {$vinn_line + 2.0}]
-stack 0.0 $vinp_line $trunk [expr {$vinp_line + 2.0}] metal3 metal4
-stack [mirror $trunk] $vinn_line [mirror 0.0] [expr {$vinn_line + 2.0}] metal3 metal4
+paint_rect metal4 $edge $vinp_line [expr {[mirror 53.6] + 0.6}] [expr {$vinp_line + 2.0}]
+paint_rect metal4 [expr {53.6 - 0.6}] $vinn_line [mirror $edge] [expr {$vinn_line + 2.0}]
+stack $edge $vinp_line $trunk [expr {$vinp_line + 2.0}] metal3 metal4
+stack [mirror $trunk] $vinn_line [mirror $edge] [expr {$vinn_line + 2.0}] metal3 metal4
 
 # ---------------------------------------------------------------- snubber
 # 10 pF as six 28.58 um MIM units (the generator stops at 30 um), top plates to VINP on a met4
 # bus above the array, bottom plates to the resistor on a met4 bus below it.
-set cap_x [expr {$trunk + 2.0 + 46.86}]
+set cap_x $centre
 device sky130_fd_pr__cap_mim_m3_1 xcsn $cap_x $cap_y w 28.58 l 28.58 nx 3 ny 2
 foreach tab {-32.37 -0.73 30.91} {
     paint_rect metal4 [expr {$cap_x + $tab - 0.26}] [expr {$cap_y + 30.0}] [expr {$cap_x + $tab + 0.26}] [expr {$cap_y + 30.48}]
 }
-paint_rect metal4 0.0 [expr {$cap_y + 30.48}] [expr {$cap_x + 31.17}] [expr {$cap_y + 32.48}]
-stack 0.0 [expr {$cap_y + 30.48}] $trunk [expr {$cap_y + 32.48}] metal3 metal4
+paint_rect metal4 $edge [expr {$cap_y + 30.48}] [expr {$cap_x + 31.17}] [expr {$cap_y + 32.48}]
+stack $edge [expr {$cap_y + 30.48}] $trunk [expr {$cap_y + 32.48}] metal3 metal4
 foreach strip {-16.68 14.96 46.6} {
     paint_rect metal4 [expr {$cap_x + $strip - 0.26}] [expr {$cap_y - 30.48}] [expr {$cap_x + $strip + 0.26}] [expr {$cap_y - 30.0}]
 }
 
-set res_x 112.0
+# The resistor sits under the VINN trunk, which ends on its upper contact.
+set res_x [expr {[mirror $trunk] + 4.0}]
 set res_y [expr {$cap_y - 24.0}]
 device sky130_fd_pr__res_high_po_1p41 xrsn $res_x $res_y l 3.4
 paint_rect metal4 [expr {$cap_x - 16.94}] [expr {$cap_y - 32.48}] [expr {$res_x + 0.6}] [expr {$cap_y - 30.48}]
 stack [expr {$res_x - 0.6}] [expr {$cap_y - 32.48}] [expr {$res_x + 0.6}] [expr {$cap_y - 30.48}] metal1 metal4
 paint_rect metal1 [expr {$res_x - 0.6}] [expr {$cap_y - 31.0}] [expr {$res_x + 0.6}] [expr {$res_y - 2.0}]
 stack [expr {$res_x - 0.6}] [expr {$res_y + 2.0}] [expr {$res_x + 0.6}] [expr {$res_y + 3.4}] metal1 metal3
-paint_rect metal3 [expr {$res_x - 0.6}] [expr {$res_y + 2.0}] [mirror 0.0] [expr {$res_y + 3.4}]
+paint_rect metal3 [expr {$res_x - 0.6}] [expr {$res_y + 2.0}] [mirror $edge] [expr {$res_y + 3.4}]
 
 # ---------------------------------------------------------------- pin trunks and labels
-paint_rect metal3 0.0 [expr {$cap_y + 30.48}] $trunk [expr {$vinp_line + 2.0}]
-paint_rect metal3 [mirror $trunk] [expr {$res_y + 2.0}] [mirror 0.0] [expr {$vinn_line + 2.0}]
+paint_rect metal3 $edge [expr {$cap_y + 30.48}] $trunk [expr {$vinp_line + 2.0}]
+paint_rect metal3 [mirror $trunk] [expr {$res_y + 2.0}] [mirror $edge] [expr {$vinn_line + 2.0}]
 
 proc pin {name layer x1 y1 x2 y2} {
     paint_rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
-pin vinp metal3 0.0 [expr {$yn - 2.0}] $trunk [expr {$yn + 2.0}]
-pin vinn metal3 [mirror $trunk] [expr {$yn - 2.0}] [mirror 0.0] [expr {$yn + 2.0}]
+pin vinp metal3 $edge [expr {$yp - 2.0}] $trunk [expr {$yp + 2.0}]
+pin vinn metal3 [mirror $trunk] [expr {$yp - 2.0}] [mirror $edge] [expr {$yp + 2.0}]
 pin vr metal3 [expr {$centre - 2.0}] [expr {$yp - 2.0}] [expr {$centre + 2.0}] [expr {$yp + 1.0}]
-pin vss metal3 [expr {$centre - 8.0}] [expr {$yn - 2.0}] [expr {$centre - 4.0}] [expr {$yn + 2.0}]
+pin vss metal4 [expr {$centre - 8.0}] $vss_bottom [expr {$centre - 4.0}] [expr {$vss_bottom + 4.0}]
 pin act_ok metal1 34.0 $line_ok 36.0 [expr {$line_ok + 0.6}]
 pin act_okb metal1 34.0 $line_okb 36.0 [expr {$line_okb + 0.6}]
 foreach {x net} {36.3 main 65.1 lead} {

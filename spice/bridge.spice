@@ -1,25 +1,25 @@
 * crossrect power bridge: cross-coupled NMOS pair, split PMOS active diodes, gate multiplexers, snubber
 .subckt bridge vinp vinn vr vss act_ok act_okb lead_a main_a lead_b main_b
 
-* Junction areas and perimeters are the sums over the drawn fingers (layout/bridge.tcl). Every
-* finger is 10 um or less, with 0.29 um of diffusion between gates, and the outer diffusions are
-* the source's, so the drain has one region fewer. Perimeters include the gate edges, as Magic
-* extracts them.
+* Junction areas and perimeters are the sums over the drawn fingers (layout/bridge.tcl): the
+* power devices have 37.5 um (NMOS) and 40 um (PMOS) fingers, with 0.29 um of diffusion between
+* gates, and the outer diffusions are the source's, so the drain has one region fewer.
+* Perimeters include the gate edges, as Magic extracts them.
 
 * lower pair, cross-coupled to the pins
 * 300 um: 7.8 ohm at VGS 3 V (tt), 11 ohm at ss_hot; budget 10 ohm at tt
-XMN1 vinn vinp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 ad=43.5 as=46.4 pd=308.7 ps=329.28
-XMN2 vinp vinn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 ad=43.5 as=46.4 pd=308.7 ps=329.28
+XMN1 vinn vinp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 ad=43.5 as=54.38 pd=302.32 ps=377.9
+XMN2 vinp vinn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 ad=43.5 as=54.38 pd=302.32 ps=377.9
 
 * upper switch A, VINP to VR, body at VR
 * lead 80 um (1/8): 99 ohm at VSG 2.8 V tt, so 20 uA gives about 2 mV of i*R and 1 mA gives 100 mV
-XMPA_LEAD vinp ga_lead vr vr sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMPA_LEAD vinp ga_lead vr vr sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=11.6 as=23.2 pd=80.58 ps=161.16
 * main 560 um: with the lead, 640 um gives 12.4 ohm at tt and 16.2 ohm at ss_hot (budget 16 and 22)
-XMPA_MAIN vinp ga_main vr vr sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.5 ad=81.2 as=84.1 pd=576.24 ps=596.82
+XMPA_MAIN vinp ga_main vr vr sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.5 ad=81.2 as=92.8 pd=564.06 ps=644.64
 
 * upper switch B, VINN to VR
-XMPB_LEAD vinn gb_lead vr vr sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XMPB_MAIN vinn gb_main vr vr sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.5 ad=81.2 as=84.1 pd=576.24 ps=596.82
+XMPB_LEAD vinn gb_lead vr vr sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XMPB_MAIN vinn gb_main vr vr sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.5 ad=81.2 as=92.8 pd=564.06 ps=644.64
 
 * Passive path: each segment's gate follows the opposite pin while act_ok is low. With no
 * rail at all both controls sit at 0 V, and the PMOS of this path still conducts once the
