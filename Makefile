@@ -12,7 +12,7 @@ IVERILOG := $(shell for tool in $$(which -a iverilog); do $$tool -V 2>&1 | grep 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl layout plots test typical signoff crossings clean
+.PHONY: all deps rtl layout plots test typical signoff crossings passive clean
 
 all: rtl layout
 
@@ -69,6 +69,11 @@ plots: layout
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: deps rtl layout
 	$(PYTHON) tools/crossings.py
+
+# passive mode (EN held low) beside active mode at 2.5 and 3.3 V peak, 1 mA, at tt, outside CI
+passive: deps rtl layout
+	signoff sim benches/passive.toml passive --corner tt --at vpk=2.5,3.3
+	signoff sim benches/passive.toml active --corner tt --at vpk=2.5,3.3
 
 clean:
 	rm -rf build

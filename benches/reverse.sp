@@ -1,6 +1,9 @@
-crossrect reverse charge at 5.0 V peak and 100 uA, after calibration
-.param vpk=5.0 iload=100u amp_ratio=1 tstop=45u
+crossrect reverse charge at 5.0 V peak and 100 uA, after calibration, then at 20 uA
+.param vpk=5.0 iload=100u amp_ratio=1 tstop=60u
 .include benches/lib/harness.spice
+* The load steps to the lightest of the range once the 100 uA cycles are over, so one run
+* gives both shares. The rail rises by tens of millivolts and settles within a few cycles.
+.param iload_late=20u t_late=45u
 * steps of 1 ns at most, because longer ones let a gate-drive latch flip within one step
 .tran 1n {tstop} 0 1n
 

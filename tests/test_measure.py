@@ -185,9 +185,9 @@ def test_missing_column_fails(tmp_path):
 
 # Whole post script on a synthetic run
 
-def synthetic_run(over_a, over_b):
+def synthetic_run(over_a, over_b, cycles=12, points=20000):
     """A rectifier-like run whose side a and side b stand over the rail by the given volts."""
-    time = grid(cycles=12, points=20000)
+    time = grid(cycles=cycles, points=points)
     phase = 2 * np.pi * time / PERIOD
     vinp = np.maximum(3.3 * np.sin(phase), 0.0)
     vinn = np.maximum(-3.3 * np.sin(phase), 0.0)
@@ -284,3 +284,68 @@ def test_reverse_share_of_a_settled_rail(stored):
     assert measure.reverse_pct(time, current, start, end, PERIOD, icap=icap) == pytest.approx(7.0, rel=3e-3)
     unsettled = measure.reverse_pct(time, current, start, end, PERIOD)
     assert unsettled == pytest.approx(700 / (100 + 1e12 * stored), rel=3e-3)
+
+
+# Load step of the reverse bench
+
+def test_load_step_known_answer():
+    time = grid(cycles=30)
+    load = np.where(time < 17.3e-6, 100e-6, 20e-6) * (1 - np.exp(-time / 0.2e-6))
+    assert measure.load_step(time, load) == pytest.approx(17.3e-6, abs=2 * PERIOD / 4000)
+
+
+def test_load_step_missing_fails():
+    time = grid()
+    with pytest.raises(measure.MeasureError):
+        measure.load_step(time, np.full_like(time, 100e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.load_step(time, np.zeros_like(time))
+
+
+@pytest.mark.parametrize("before,after", [(9e-12, 3e-12), (3e-12, 9e-12)])
+def test_post_reverse_takes_each_load_from_its_own_cycles(tmp_path, monkeypatch, before, after):
+    columns = synthetic_run(0.1, 0.1, cycles=26, points=4000)
+    time = columns["time"]
+    step = 11.5e-6
+    columns["i(vmeas_load)"] = np.where(time < step, 100e-6, 20e-6)
+    # equal forward charge, a different reverse charge on each side of the step
+    columns["i(vmeas_out)"] = np.where(time < step, pulses(time, 100e-12, before), pulses(time, 100e-12, after))
+    columns["i(vmeas_rail)"] = np.zeros_like(time)
+    write_table(tmp_path / "reverse.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = post.reverse()
+    assert figures["qrev_unsettled_pct"] == pytest.approx(100 * before / 100e-12, rel=3e-3)
+    assert figures["light_qrev_unsettled_pct"] == pytest.approx(100 * after / 100e-12, rel=3e-3)
+    assert figures["light_iload_ua"] == pytest.approx(20, rel=1e-6)
+
+
+def test_post_reverse_fails_with_no_load_step(tmp_path, monkeypatch):
+    columns = synthetic_run(0.1, 0.1, cycles=26, points=4000)
+    write_table(tmp_path / "reverse.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        post.reverse()
+
+
+def test_post_reverse_fails_when_light_cycles_follow_the_step_too_closely(tmp_path, monkeypatch):
+    columns = synthetic_run(0.1, 0.1, cycles=26, points=4000)
+    columns["i(vmeas_load)"] = np.where(columns["time"] < 14e-6, 100e-6, 20e-6)
+    write_table(tmp_path / "reverse.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        post.reverse()
+
+
+# Passive bench
+
+def test_post_passive_needs_active_mode_off(tmp_path, monkeypatch):
+    columns = synthetic_run(0.1, 0.1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_table(tmp_path / "passive.txt", columns)
+    with pytest.raises(measure.MeasureError):
+        post.passive()
+    columns["v(active)"] = np.zeros_like(columns["time"])
+    write_table(tmp_path / "passive.txt", columns)
+    figures = post.passive()
+    assert figures["qrev_pct"] == pytest.approx(3.0, rel=3e-3)
+    assert figures["ratio"] == pytest.approx(3.0 / 3.3, rel=1e-3)

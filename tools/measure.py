@@ -47,6 +47,23 @@ def last_cycles(time, period, count):
     return start, end
 
 
+def load_step(time, load):
+    """Time at which the load current falls to below 60 % of its highest level, after that peak.
+
+    The load starts from zero on an empty rail, so the step is looked for only after the
+    current has reached its highest level.
+    """
+    if len(load) < 2:
+        raise MeasureError("no load current")
+    top = int(np.argmax(load))
+    if load[top] <= 0:
+        raise MeasureError("the load never draws current")
+    below = np.nonzero(load[top:] < 0.6 * load[top])[0]
+    if below.size == 0:
+        raise MeasureError("the load current never steps down")
+    return float(time[top + below[0]])
+
+
 def _clip(time, values, start, end):
     """Samples inside [start, end], with both ends interpolated in."""
     inside = (time > start) & (time < end)

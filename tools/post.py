@@ -12,6 +12,7 @@ import measure  # noqa: E402
 PERIOD = 1e-6
 CYCLES = 10
 HOLD = 5e-9
+SETTLE_CYCLES = 4
 
 # The reverse share is taken against the forward charge less what the output capacitor
 # stores over the measured cycles. That holds for a rail that is nearly settled, so a rail
@@ -43,15 +44,20 @@ def switch_figures(table, start, end):
     return figures
 
 
-def active(bench="active"):
-    needed = ["v(active)", "v(vccd)", "v(vinp)", "v(vinn)", "v(vr)", "v(vra)", "i(vmeas_pin)", "i(vmeas_load)", "i(vmeas_rail)",
-              "i(vmeas_vccd)", "i(vmeas_out)", "v(xdut.xbridge.ga_lead)", "v(xdut.xbridge.gb_lead)", "v(xdut.raw_a)", "v(xdut.raw_b)"]
-    table = table_of(bench, needed)
+NEEDED = ["v(active)", "v(vccd)", "v(vinp)", "v(vinn)", "v(vr)", "v(vra)", "i(vmeas_pin)", "i(vmeas_load)",
+          "i(vmeas_rail)", "i(vmeas_vccd)", "i(vmeas_out)", "v(xdut.xbridge.ga_lead)", "v(xdut.xbridge.gb_lead)",
+          "v(xdut.raw_a)", "v(xdut.raw_b)"]
+
+
+def window_figures(table, start, end, mode="active"):
+    """Figures over the whole cycles from start to end, in the given mode on a nearly settled rail."""
     time = table["time"]
-    start, end = measure.last_cycles(time, PERIOD, CYCLES)
     window = (time >= start) & (time <= end)
-    if np.any(table["v(active)"][window] < 0.5 * table["v(vccd)"][window]):
+    active = table["v(active)"][window] > 0.5 * table["v(vccd)"][window]
+    if mode == "active" and not np.all(active):
         raise measure.MeasureError("active mode does not hold over the measured cycles")
+    if mode == "passive" and np.any(active):
+        raise measure.MeasureError("active mode is entered with EN held low")
     vinp, vinn, vr = table["v(vinp)"], table["v(vinn)"], table["v(vr)"]
     rail_drift = measure.drift(time, vr, start, end, PERIOD)
     if abs(rail_drift) > DRIFT_LIMIT * measure.mean(time, vr, start, end):
@@ -75,16 +81,43 @@ def active(bench="active"):
     return figures
 
 
+def active(bench="active"):
+    table = table_of(bench, NEEDED)
+    start, end = measure.last_cycles(table["time"], PERIOD, CYCLES)
+    return window_figures(table, start, end)
+
+
+def passive():
+    """The bridge with EN held low, measured as the active bench is."""
+    table = table_of("passive", NEEDED)
+    start, end = measure.last_cycles(table["time"], PERIOD, CYCLES)
+    return window_figures(table, start, end, mode="passive")
+
+
 def reverse():
-    return active("reverse")
+    """The 100 uA cycles before the load steps down, then the lightest load's last cycles."""
+    table = table_of("reverse", NEEDED)
+    time = table["time"]
+    step = measure.load_step(time, table["i(vmeas_load)"])
+    start, end = measure.last_cycles(time[time <= step], PERIOD, CYCLES)
+    figures = window_figures(table, start, end)
+    light_start, light_end = measure.last_cycles(time, PERIOD, CYCLES)
+    if light_start < step + SETTLE_CYCLES * PERIOD:
+        raise measure.MeasureError("the light load's cycles start too soon after the load step")
+    light = window_figures(table, light_start, light_end)
+    for name in ("vr_mean", "vr_drift_mv", "qrev_pct", "qrev_unsettled_pct", "extra_edges", "raw_extra_edges"):
+        figures[f"light_{name}"] = light[name]
+    figures["light_iload_ua"] = 1e6 * measure.mean(time, table["i(vmeas_load)"], light_start, light_end)
+    return figures
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("active", "reverse"):
-        print("usage: post.py active|reverse", file=sys.stderr)
+    benches = {"active": active, "reverse": reverse, "passive": passive}
+    if len(argv) != 2 or argv[1] not in benches:
+        print("usage: post.py active|reverse|passive", file=sys.stderr)
         return 2
     try:
-        figures = {"active": active, "reverse": reverse}[argv[1]]()
+        figures = benches[argv[1]]()
     except measure.MeasureError as error:
         print(f"post.py: {error}", file=sys.stderr)
         return 1

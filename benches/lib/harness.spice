@@ -2,6 +2,8 @@
 
 * defaults: core rail and clock from the start, no sag, enabled
 .param core_on=10n clock_on=10n sag_start=1 sag_end=1.1 sag_level=1.2 en_level={vdd}
+* no load step unless a bench sets one
+.param iload_late={iload} t_late=1
 
 .include spice/crossrect.spice
 .include spice/cosim/cal_ctrl_cosim.spice
@@ -37,7 +39,7 @@ Vmeas_rail vr vra 0
 * never pulls an empty rail negative.
 Cout vr 0 10n
 Vmeas_load vr load 0
-Bload load 0 I = {iload}*(1 - exp(-v(load)/0.1))
+Bload load 0 I = (time < {t_late} ? {iload} : {iload_late})*(1 - exp(-v(load)/0.1))
 
 * Whole-circuit runs take reltol 2e-3. Against 1e-3 the active bench at tt moved its ratio by
 * 2e-5, its efficiency by 0.004 points and its reverse share by 0.003 points, and ran in a
