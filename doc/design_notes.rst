@@ -371,3 +371,26 @@ above:
 #. An offset from the clamp's Vgs across a poly resistor, armed within each conduction: 2.80 ns
    at tt and ss_cold, 4.52 and 7.95 ns at the hot corners on the schematic, 17.5 to 19.0 ns
    once drawn.
+
+Whole-circuit runs slowed by the drawn bridge
+---------------------------------------------
+
+With every drawn cell extracted, the active bench at tt took about twice as long as on the
+schematic. A run with only the bridge extracted (comparators and DACs from their schematics)
+took nearly as long as the fully extracted one (12.4 against 13.8 minutes, against 7.2 for the
+schematic, each run with other runs on the machine), and gave the schematic's figures (ratio
+0.941, reverse share 3.46 %). Magic extracts each finger as its own transistor, and the
+bridge's 10 um fingers made about 240 BSIM4 devices of the schematic's 24. The power devices
+are now drawn with long fingers, which the extracted bridge counts far fewer of. The ratio lost
+on the drawn core (0.941 to 0.918 at tt) comes from the extracted comparators and DACs.
+
+Trim sweeps merged across both comparators
+------------------------------------------
+
+Every DC sweep of the trim code deck starts from a fresh operating point, which took about 200
+Newton iterations against about 4 for each further point, so one sweep spanning both
+comparators' windows would have cut the deck's time by 38 % (trim bench, tt, nominal sample,
+14,068 against 23,317 iterations). On mismatch samples at ss_cold it moved single trip points by
+up to 1.2 mV, more than a grid step. The first stage keeps some hysteresis, so a sweep that
+starts at another offset can land on the other branch near the trip. The change was dropped,
+and each comparator keeps its own sweep starting 0.2 mV above its last trip point.
