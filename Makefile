@@ -12,7 +12,7 @@ IVERILOG := $(shell for tool in $$(which -a iverilog); do $$tool -V 2>&1 | grep 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl layout plots test typical signoff crossings passive clean
+.PHONY: all deps rtl layout plots test typical signoff crossings passive records clean
 
 all: rtl layout
 
@@ -70,10 +70,17 @@ plots: layout
 crossings: deps rtl layout
 	$(PYTHON) tools/crossings.py
 
-# passive mode (EN held low) beside active mode at 2.5 and 3.3 V peak, 1 mA, at tt, outside CI
+# passive mode (EN held low) beside active mode at 2.5 and 3.3 V peak, 1 mA, at tt, outside CI;
+# writes doc/passive.rst
 passive: deps rtl layout
-	signoff sim benches/passive.toml passive --corner tt --at vpk=2.5,3.3
-	signoff sim benches/passive.toml active --corner tt --at vpk=2.5,3.3
+	$(PYTHON) tools/passive_table.py
+
+# model records over the input and load ranges and many mismatch draws, outside CI, from the
+# parameters of one model bench run at tt (without its whole-circuit run); writes
+# doc/model_records.rst and its plots
+records: deps rtl layout
+	signoff sim signoff/crossrect.toml model --corner tt --at circuit=0
+	$(PYTHON) tools/model_records.py build/signoff/crossrect.sim.model/spec/model/tt_circuit_0.0/crossrect_model.params
 
 clean:
 	rm -rf build

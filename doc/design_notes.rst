@@ -394,3 +394,34 @@ comparators' windows would have cut the deck's time by 38 % (trim bench, tt, nom
 up to 1.2 mV, more than a grid step. The first stage keeps some hysteresis, so a sweep that
 starts at another offset can land on the other branch near the trip. The change was dropped,
 and each comparator keeps its own sweep starting 0.2 mV above its last trip point.
+
+Model bench and real-number model
+---------------------------------
+
+These were met while building the model bench (tools/model_bench.py) and the model, each at tt
+with the extracted bridge, comparator and DAC unless named otherwise.
+
+- The rail-current deck lost most turn-ons at a 1 ns step bound, because the gate drive's arm
+  latch fell within the step in which raw rose. At 0.5 ns every cycle switches (41.6 uA), and
+  the deck fails when a lead never turns on. The whole-circuit benches keep 1 ns and show every
+  turn-on at tt, and a check of them at 0.5 ns has not been run.
+- The model's rail stood 3.1 % high because a delayed big decision could arrive after its own
+  reversal and join the main segment early. The comparator model now drops a decision that
+  reverses within its delay (-0.18 % at tt after the fix).
+- Newton's method on the two pin voltages cycled at the sharp corners of the device equations
+  and where both gates of the cross-coupled pair sat near threshold. The corners are rounded
+  over 20 mV, and the solver restarts damped from each state that the pair can snap into.
+- A timer wait shorter than 1 ps rounded to zero and hung the comparator model at time zero.
+  The decision is now taken within 1 ps of the required charge.
+- Light-load runs of the model started near the peak overshot it and took hundreds of cycles
+  to discharge, because the coil rings against the output capacitor at 734 kHz. Each run now
+  starts at half the peak under a 20 us field ramp.
+- The snubber's drawn resistor is not one lumped R from 1 to 30 MHz, so the pin admittance fit
+  takes the pin capacitance where the two frequencies agree best and requires 2 % agreement.
+- At ss_cold the body-diode sweep, which stopped at 0.95 V, never reached 1 mA. It now sweeps
+  to 1.4 V.
+- The main segment's big decision comes 45 ns (tt) to 67 ns (hot corners) after the lead's
+  drop passes about 90 mV on the bench's ramp, while in the whole circuit the main segment
+  joins 6 to 13 ns earlier than in the model. This is most of the model's -1.6 to -1.9 % error
+  at the hot corners. The cause is thought to be the first stage charging during the pin's
+  overshoot in the circuit, and is not confirmed.

@@ -29,42 +29,69 @@ and the comparator sees a large i*R signal at turn-off.
 
 ## Results
 
-The figures come from one `signoff run` of every configuration in signoff/ on a clean clone
-(the sign-off run that preceded the last commit, 2026-12-25). The bridge, both comparators and
-both trim DACs are simulated from their extracted layouts (capacitance only); the bias,
-detector, gate drives, level shifters and the logic's buffers are schematics with estimated wire
-loads between blocks. Each row gives the typical value and the worst of the four corners (tt;
-ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 125 C; ff_hot at 1.98 V and 125 C).
+The table is written by tools/results_table.py from the `signoff run` of
+signoff/crossrect.toml named in its first line. "Extracted core" means the whole circuit with the
+bridge, both comparators and both trim DACs simulated from their extracted layouts (capacitance
+only), the bias, detector, gate drives, level shifters and the logic's buffers as schematics
+with estimated wire loads between blocks, and the logic co-simulated in Icarus. The worst value
+is over the four corners (tt; ss_cold at 1.62 V and -40 C; ss_hot at 1.62 V and 125 C; ff_hot
+at 1.98 V and 125 C), and over 30 fixed-seed mismatch samples a corner for the trim rows. The
+drawn cells' own configurations (signoff/bridge.toml, comparator.toml, trim_dac.toml) check DRC,
+LVS and one row on each cell, and signoff/detector.toml holds the detector at the split corners.
 
-| figure (bench) | limit | tt | worst over corners |
-|---|---|---|---|
-| time to active mode from empty, 2.5 V peak, 20 uA (startup) | at most 100 us | 15.0 us | 16.8 us (ss_cold) |
-| conversion ratio, 3.3 V peak, 1 mA (active) | at least 0.85 | 0.918 | 0.902 (ss_hot) |
-| efficiency, 3.3 V peak, 1 mA (active) | at least 72 % (85 % stretch at tt) | 87.9 % | 86.4 % (ff_hot) |
-| reverse charge, 5.0 V peak, 100 uA, settled rail (reverse) | at most 10 % | 19.6 %, not met | 24.3 % (ss_cold), not met |
-| reverse charge, 5.0 V peak, 20 uA (reverse, printed at tt, ss_cold, ss_hot) | at most 10 % | 33.9 % | 40.6 % (ss_cold) |
-| comparator turn-off delay, trimmed, 4.5 mV/ns (comparator) | at most 4 ns (own row) | 16.9 ns | 18.5 ns (ss_cold), not met |
-| comparator current with its DAC (comparator) | at most 30 uA (own row) | 19.3 uA | 26.9 uA (ff_hot) |
-| extra gate edges, 5.0 V peak, 100 uA (reverse) | 0 | 0 | 0 |
-| rail current beyond the load, 3.3 V peak, 1 mA (active) | at most 180 uA at tt | 43.7 uA | 52.7 uA (ff_hot, reported) |
-| core-rail current in active mode (active, reported) | none | 6.1 uA | 8.9 uA (ff_hot) |
-| untrimmed offset sigma, 30 samples (trim, reported) | none | 3.35 mV | 3.50 mV (ff_hot) |
-| residual offset after calibration, 30 samples (trim) | at most 3 mV | 1.30 mV | 9.4 mV (ss_cold), not met |
-| residual offset at the active rail, 30 samples (trim, own row) | at most 3 mV | 3.12 mV, not met | 7.5 mV (ss_cold), not met |
-| comparator input noise, estimate from .noise (trim, reported) | none | 0.12 to 0.22 mV | 0.55 mV (ss_hot) |
-| largest trim step, 30 samples (trim) | at most 2 mV | 1.39 mV | 1.86 mV (ff_hot) |
-| untrimmed offset over reach, mean plus or minus 3 sigma (trim) | within -1 to 1 | -0.51 to 0.83 | -1.12 (ss_cold), not met |
-| detector release margin, 2.5 V peak, 20 uA, EN low (detector) | at least 0 at ss_cold | | 185 mV (ss_cold) |
-| detector rising threshold, slow ramp (detector_thresholds) | 1.58 to 1.82 V | 1.69 V | 1.69 to 1.71 V; 1.62 V at sf_hot (signoff/detector.toml) |
-| bias settling from a VCCD ramp (bias) | at most 20 us | 2.1 us | 2.4 us (ss_cold) |
-| cold start from 2.2 V peak (startup, stretch) | at most 100 us at tt | 16.0 us | |
+<!-- results: written by tools/results_table.py, do not edit -->
+From test.
 
-In that run one ss_cold sample (of 30) lay outside the trim bench's ramp window, which is now
-wider; its residual, 9.4 mV at ss_cold (sample 21), is from the run on the final commit, and the
-other trim figures are over the samples of the first run. Rows not met, and the
-parts not built yet (the real-number model, the logic's own bench and flow), are listed in
-signoff/pending with their figures and reasons. The drawn cells' own configurations
-(signoff/bridge.toml, comparator.toml, trim_dac.toml) pass DRC, LVS and their rows.
+| row | limit | tt | worst (where) | netlist |
+|---|---|---|---|---|
+| startup_time | at most 100 us | 15.01 us | 16.76 us (ss_cold) | extracted core |
+| conversion_ratio | at least 0.85 | 0.9179 | 0.9021 (ss_hot) | extracted core |
+| efficiency | at least 72 % | 87.94 % | 86.44 % (ff_hot) | extracted core |
+| reverse_charge | at most 10 % | 19.56 % | 24.3 % (ss_cold), not met | extracted core |
+| residual_offset | at most 3 mV | 0.881 mV | 9.415 mV (ss_cold sample 21), not met | extracted comparator and DAC |
+| untrimmed_offset | reported (stretch) | 3.35 mV | 3.505 mV (ff_hot, sigma of 30 samples) | extracted comparator and DAC |
+| trim_step | at most 2 mV | 1.394 mV | 1.855 mV (ff_hot sample 30) | extracted comparator and DAC |
+| trim_reach | at least -1, at most 1 | 0.8302 | -1.115 (ss_cold, 3sigma of 30 samples), not met | extracted comparator and DAC |
+| detector_release | at least 0 mV |  | 184.6 mV (ss_cold) | extracted core |
+| rail_current | at most 180 uA | 43.69 uA | 43.69 uA (tt) | extracted core |
+| efficiency_typical | at least 85 % (stretch) | 87.94 % | 87.94 % (tt) | extracted core |
+| cold_start_2v2 | at most 100 us (stretch) |  | 16.01 us (tt vpk=2.2) | extracted core |
+| main_tt | at least 0.85 | 0.9179 | 0.9179 (tt) | extracted core |
+| switch_stability | at most 0 | 0 | 0 (tt) | extracted core |
+| bias_startup | at most 20 us | 2.124 us | 2.395 us (ss_cold) | schematic |
+| model_agreement | at most 3 % | not measured |  | model and extracted core |
+| logic_bench | at most 0 | not measured |  | RTL in Icarus |
+| logic_reset | at most 0 | not measured |  | RTL in Icarus |
+| route_violations | at most 0 | not measured |  | routed layout |
+| setup_slack | at least 0 ns | not measured |  | routed layout |
+| hold_slack | at least 0 ns | not measured |  | routed layout |
+| ratio_2v5 | at least 0.85 |  | 0.8945 (tt vpk=2.5) | extracted core |
+| ratio_5v0 | at least 0.85 |  | 0.9413 (tt vpk=5.0) | extracted core |
+| pin_over_vr | at most 300 mV | 150.3 mV | 205.3 mV (ss_hot) | extracted core |
+| pin_over_vr_light | at most 300 mV | 115.2 mV | 157 mV (ff_hot) | extracted core |
+| reverse_charge_light | at most 10 % (stretch) |  | 40.62 % (ss_cold iload=20u), not met | extracted core |
+| raw_stability | at most 0 | 0 | 0 (tt) | extracted core |
+| residual_active | at most 3 mV | 3.124 mV | 9.953 mV (ss_cold sample 21), not met | extracted comparator and DAC |
+| trim_noise | reported (stretch) | 0.217 mV | 0.5448 mV (ss_hot sample 18) | extracted comparator and DAC |
+| trim_noise_shift | reported (stretch) | 0.4907 mV | 9.685 mV (ss_cold sample 21) | extracted comparator and DAC |
+| detector_rise | at least 1.58 V, at most 1.82 V | 1.695 V | 1.687 V (ff_hot) | schematic |
+| detector_fall | at least 1.5 V | 1.585 V | 1.585 V (tt) | schematic |
+| shift_up_delay | at most 50 ns | 14.94 ns | 23.91 ns (ss_cold) | schematic |
+| shift_down_delay | at most 50 ns | 9.994 ns | 22.59 ns (ss_cold) | schematic |
+| comparator_turn_off | at most 4 ns | 16.9 ns | 18.53 ns (ss_cold), not met | extracted comparator and DAC |
+| comparator_current | at most 30 uA | 19.28 uA | 26.86 uA (ff_hot) | extracted comparator and DAC |
+| comparator_big | at least 50 mV, at most 200 mV | 88.99 mV | 67 mV (ss_cold) | extracted comparator and DAC |
+| gate_drive_delay | at most 3 ns | 1.793 ns | 2.457 ns (ss_cold) | schematic |
+| logic_sequence | at least 1 | 1 | 1 (tt) | schematic and RTL |
+| brownout_passive | at most 1 us | 0.9704 us | 0.9704 us (tt) | extracted core |
+| brownout_reverse | at most 50 mA | 34.54 mA | 34.54 mA (tt) | extracted core |
+| powerup_early_act | at most 0 | 0 | 0 (tt) | extracted core |
+| powerup_active | at most 100 us | 36.5 us | 36.5 us (tt) | extracted core |
+<!-- end of results -->
+
+Rows not met are listed in signoff/pending with their best figures and reasons, and CI prints
+that list. The datasheet (doc/datasheet.rst) gives the same table with the calibration sequence,
+the curves and the drawn cells.
 
 ## Ports
 
@@ -88,19 +115,44 @@ make test       # the measurement tests (pytest)
 ```
 
 `make signoff` runs every configuration in signoff/ whole, as CI does (`.ci/run`). `make layout`
-draws the bridge, the comparator and the trim DAC into build/layout, `make plots` draws their
-pictures for the datasheet, and `make crossings` runs each block's shortest bench at the
-crossings of the ranges and writes doc/crossings.rst (outside CI, about 9 minutes on 8 cores).
+draws the bridge, the comparator and the trim DAC into build/layout, and `make plots` draws their
+pictures for the datasheet. Longer records run outside CI and write their results under doc/:
+`make crossings` runs each block's shortest bench at the crossings of the ranges
+(doc/crossings.rst, about 9 minutes on 8 cores), `make records` runs the real-number model over
+the input range, the load range and many mismatch draws (doc/model_records.rst), and
+`make passive` runs the whole circuit with EN held low beside active mode at 2.5 and 3.3 V peak
+(doc/passive.rst).
 
 The project needs these tools on the machine: ngspice 45 (with XSPICE and d_cosim), Icarus
-Verilog 13, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv
-module (make puts numpy, pytest and matplotlib into build/venv), and `signoff`, the sign-off
-command. `signoff run signoff/crossrect.toml` simulates every bench at every corner and holds
-each figure to the specification's limits; signoff/bridge.toml, comparator.toml and
-trim_dac.toml judge each drawn cell (DRC, LVS, extraction and one row on the cell), and
-signoff/detector.toml keeps the detector's rows at the split corners that once broke it. The
-last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is listed in signoff/pending, which CI prints.
+Verilog 13, Magic, netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and
+Yosys, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv module (make puts numpy, pytest
+and matplotlib into build/venv), and `signoff`, the sign-off command.
+`signoff run signoff/crossrect.toml` simulates every bench at every corner and holds each figure
+to the specification's limits; signoff/bridge.toml, comparator.toml and trim_dac.toml judge each
+drawn cell (DRC, LVS, extraction and one row on the cell), and signoff/detector.toml keeps the
+detector's rows at the split corners that once broke it. The last line of each run is its
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in signoff/pending, which CI prints.
+
+## Model, logic and flow
+
+model/crossrect_model.sv is a real-number model of the rectifier in SystemVerilog, run in Icarus
+Verilog. The model bench (tools/model_bench.py, bench `model` in signoff/crossrect.toml) takes
+its parameters from block simulations at the corner it runs at (switch segments and body diodes
+from the extracted bridge, the comparator's delays from the extracted comparator and DAC with
+the real bias, the rail current from the rail-domain blocks), runs the model and the whole
+circuit at 3.3 V peak and 1 mA, and prints the model's error on the mean rail.
+
+The calibration logic (rtl/cal_ctrl.sv) has a self-checking testbench and a reset test in
+Icarus (benches/logic, run by tools/logic_bench.py; doc/logic_bench.rst), and goes through the
+stock OpenROAD flow on sky130hd by flow/run.sh, which times the routed block at the slow and
+fast Liberty corners with a 5 % derate. The whole-circuit benches co-simulate the RTL, not the
+flow's synthesised netlist, through d_cosim. The synthesised netlist (1_2_yosys.v with the
+kit's cell models, compiled by Icarus 13) was co-simulated once outside CI in three 26 us
+decks, where it matched the RTL edge for edge except that its flip-flops clear at once when
+bias_ok starts low (the RTL clears them at the first clock edge). The benches share no results,
+so the flow bench's netlist can't feed them, and a synthesis of their own in `make rtl` is not
+set up yet: the gate-level netlist is not co-simulated in CI.
 
 ## Files
 
@@ -109,8 +161,10 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 | spice/ | one subcircuit a block and the top level crossrect.spice, hand-written except trim_dac.spice, which spice/trim_dac.py writes |
 | layout/ | one Magic script a drawn cell (bridge, comparator, trim DAC), placing the kit's generated devices |
 | rtl/ | cal_ctrl.sv, the start-up calibration controller |
-| benches/ | ngspice decks, one for each figure, their shared harness in benches/lib, and crossings.toml for the crossing runs |
-| tools/ | measurements on the benches' waveforms, the trim bench, the crossings runner, the datasheet plots and CI's list of slowest runs |
+| model/ | the real-number model of the rectifier and its comparator model |
+| flow/ | the OpenROAD flow script of cal_ctrl, its configuration, constraints and timing script |
+| benches/ | ngspice decks, one for each figure, their shared harness in benches/lib, the logic's Icarus testbenches in benches/logic, and crossings.toml and passive.toml for the runs outside CI |
+| tools/ | measurements on the benches' waveforms, the trim, model and logic benches, the crossings runner, the model records, the datasheet's plots and tables, and CI's list of slowest runs |
 | tests/ | pytest tests of the measurements on synthetic waveforms, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet with its plots, design review, design notes, crossings record |
