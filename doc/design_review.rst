@@ -194,9 +194,13 @@ severity, the fix or the reason for none, and the row or run that covers it now.
      - Whole-circuit runs at reltol 2e-3 (a quarter faster, figures within 0.004 points), the
        trim search at reltol 3e-3, the trim code sweep on the comparators, DACs and bias alone
        (12 s instead of about 50 s a sample). Starting the reverse bench from a charged rail and
-       moving the brown-out sag earlier were tried and dropped (design notes). Not met yet: with
-       the drawn cells, the detector configuration and the light-load reverse runs added, a
-       clean-clone run of .ci/run took 3986 s, the whole-circuit reverse and active runs of 12 to
-       15 minutes each being scheduled last.
+       moving the brown-out sag earlier were tried and dropped (design notes). With the drawn
+       cells a clean-clone run took 3986 s. The bridge is now drawn with 37.5 and 40 um fingers
+       (107 extracted devices instead of 247), and the reverse bench steps its load to 20 uA
+       after the 100 uA cycles, which replaces three light-load runs. With the model bench (eight
+       runs), the logic and flow benches and two more faults added, the clean-clone run of
+       888337f took 3452 s (368 run-minutes: trim 154, active 58, model 52, reverse 51). Merging
+       the trim sweeps was tried and dropped (design notes). Not met: about twice the 30 minute
+       aim; the 120 trim samples alone take 154 run-minutes.
      - CI's printed wall time and slowest runs
 

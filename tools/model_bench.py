@@ -441,7 +441,10 @@ def main(argv=None):
         if not args.no_circuit:
             run_deck("active", "benches/active.sp", {"vpk": VPK, "iload": ILOAD})
             circuit = post.active("active")
-            figures["vr_error_pct"] = vr_error_pct(model["vr_mean"], circuit["vr_mean"])
+            # the row holds the error's magnitude; its sign is printed beside it
+            signed = vr_error_pct(model["vr_mean"], circuit["vr_mean"])
+            figures["vr_error_pct"] = abs(signed)
+            figures["vr_error_signed_pct"] = signed
             figures["circuit_vr"] = circuit["vr_mean"]
             figures["circuit_ratio"] = circuit["ratio"]
             figures["circuit_efficiency_pct"] = circuit["efficiency_pct"]

@@ -1,0 +1,230 @@
+.. Written by tools/results_table.py from the clean-clone CI run of commit 888337f (2026-12-25); do not edit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - worst (where)
+     - netlist
+   * - startup_time
+     - at most 100 us
+     - 15.01 us
+     - 16.76 us (ss_cold)
+     - extracted core
+   * - conversion_ratio
+     - at least 0.85
+     - 0.918
+     - 0.9022 (ss_hot)
+     - extracted core
+   * - efficiency
+     - at least 72 %
+     - 87.92 %
+     - 86.41 % (ff_hot)
+     - extracted core
+   * - reverse_charge
+     - at most 10 %
+     - 19.77 %
+     - 24.32 % (ss_cold), not met
+     - extracted core
+   * - residual_offset
+     - at most 3 mV
+     - 0.881 mV
+     - 9.415 mV (ss_cold sample 21), not met
+     - extracted comparator and DAC
+   * - untrimmed_offset
+     - reported (stretch)
+     - 3.35 mV
+     - 3.505 mV (ff_hot, sigma of 30 samples)
+     - extracted comparator and DAC
+   * - trim_step
+     - at most 2 mV
+     - 1.394 mV
+     - 1.855 mV (ff_hot sample 30)
+     - extracted comparator and DAC
+   * - trim_reach
+     - at least -1, at most 1
+     - 0.8302
+     - -1.115 (ss_cold, 3sigma of 30 samples), not met
+     - extracted comparator and DAC
+   * - detector_release
+     - at least 0 mV
+     - 
+     - 212.4 mV (ss_cold)
+     - extracted core
+   * - rail_current
+     - at most 180 uA
+     - 43.53 uA
+     - 43.53 uA (tt)
+     - extracted core
+   * - efficiency_typical
+     - at least 85 % (stretch)
+     - 87.92 %
+     - 87.92 % (tt)
+     - extracted core
+   * - cold_start_2v2
+     - at most 100 us (stretch)
+     - 16.01 us
+     - 16.01 us (tt vpk=2.2)
+     - extracted core
+   * - main_tt
+     - at least 0.85
+     - 0.918
+     - 0.918 (tt)
+     - extracted core
+   * - switch_stability
+     - at most 0
+     - 0
+     - 0 (tt)
+     - extracted core
+   * - bias_startup
+     - at most 20 us
+     - 2.124 us
+     - 2.395 us (ss_cold)
+     - schematic
+   * - model_agreement
+     - at most 3 %
+     - -0.1773 %
+     - 0.284 % (ss_cold)
+     - model and extracted core
+   * - logic_bench
+     - at most 0
+     - 0
+     - 0 (tt)
+     - RTL in Icarus
+   * - logic_reset
+     - at most 0
+     - 0
+     - 0 (tt)
+     - RTL in Icarus
+   * - route_violations
+     - at most 0
+     - 0
+     - 0 (tt)
+     - routed layout
+   * - setup_slack
+     - at least 0 ns
+     - 19.39 ns
+     - 19.39 ns (tt)
+     - routed layout
+   * - hold_slack
+     - at least 0 ns
+     - 0.191 ns
+     - 0.191 ns (tt)
+     - routed layout
+   * - ratio_2v5
+     - at least 0.85
+     - 0.8946
+     - 0.8946 (tt vpk=2.5)
+     - extracted core
+   * - ratio_5v0
+     - at least 0.85
+     - 0.9414
+     - 0.9414 (tt vpk=5.0)
+     - extracted core
+   * - pin_over_vr
+     - at most 300 mV
+     - 151.1 mV
+     - 200.9 mV (ss_hot)
+     - extracted core
+   * - pin_over_vr_light
+     - at most 300 mV
+     - 115.7 mV
+     - 157.8 mV (ff_hot)
+     - extracted core
+   * - reverse_charge_light
+     - at most 10 % (stretch)
+     - 35.15 %
+     - 42.19 % (ss_cold), not met
+     - extracted core
+   * - raw_stability
+     - at most 0
+     - 0
+     - 0 (tt)
+     - extracted core
+   * - residual_active
+     - at most 3 mV
+     - 3.124 mV
+     - 9.953 mV (ss_cold sample 21), not met
+     - extracted comparator and DAC
+   * - trim_noise
+     - reported (stretch)
+     - 0.217 mV
+     - 0.5448 mV (ss_hot sample 18)
+     - extracted comparator and DAC
+   * - trim_noise_shift
+     - reported (stretch)
+     - 0.4907 mV
+     - 9.685 mV (ss_cold sample 21)
+     - extracted comparator and DAC
+   * - switch_resistance
+     - at most 22 ohm
+     - 12.17 ohm
+     - 15.99 ohm (ss_hot circuit=0)
+     - model and extracted core
+   * - detector_rise
+     - at least 1.58 V, at most 1.82 V
+     - 1.695 V
+     - 1.687 V (ff_hot)
+     - schematic
+   * - detector_fall
+     - at least 1.5 V
+     - 1.585 V
+     - 1.585 V (tt)
+     - schematic
+   * - shift_up_delay
+     - at most 50 ns
+     - 14.94 ns
+     - 23.91 ns (ss_cold)
+     - schematic
+   * - shift_down_delay
+     - at most 50 ns
+     - 9.994 ns
+     - 22.59 ns (ss_cold)
+     - schematic
+   * - comparator_turn_off
+     - at most 4 ns
+     - 16.9 ns
+     - 18.53 ns (ss_cold), not met
+     - extracted comparator and DAC
+   * - comparator_current
+     - at most 30 uA
+     - 19.28 uA
+     - 26.86 uA (ff_hot)
+     - extracted comparator and DAC
+   * - comparator_big
+     - at least 50 mV, at most 200 mV
+     - 88.99 mV
+     - 67 mV (ss_cold)
+     - extracted comparator and DAC
+   * - gate_drive_delay
+     - at most 3 ns
+     - 1.793 ns
+     - 2.457 ns (ss_cold)
+     - schematic
+   * - logic_sequence
+     - at least 1
+     - 1
+     - 1 (tt)
+     - schematic and RTL
+   * - brownout_passive
+     - at most 1 us
+     - 0.9704 us
+     - 0.9704 us (tt)
+     - extracted core
+   * - brownout_reverse
+     - at most 50 mA
+     - 34.39 mA
+     - 34.39 mA (tt)
+     - extracted core
+   * - powerup_early_act
+     - at most 0
+     - 0
+     - 0 (tt)
+     - extracted core
+   * - powerup_active
+     - at most 100 us
+     - 36.5 us
+     - 36.5 us (tt)
+     - extracted core
