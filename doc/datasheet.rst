@@ -47,7 +47,7 @@ Block diagram
      - at most 30 uA with its DAC
    * - trim_dac (two)
      - 5-bit binary-weighted NMOS current DAC against 16.5 units in the opposite branch
-     - step 0.9 to 1.9 mV over corners
+     - step 0.91 to 1.86 mV over corners and 30 samples a corner (trim bench, extracted)
    * - gate_drive (two)
      - lead and main gate drivers on the rail, one turn-on per half cycle, minimum on-time,
        transparent while cal
@@ -55,16 +55,16 @@ Block diagram
    * - bias
      - beta multiplier on VCCD with start-up, gated legs for comparators and DACs, an always-on
        leg for the detector, VREF, bias_ok and bias_present
-     - about 10 uA from VCCD
+     - budget 10 uA from VCCD
    * - detector
      - divider from VRA against VREF with hysteresis; por low until VR reaches about 1.70 V
-     - at most 3 uA
+     - budget 3 uA
    * - ls_up, ls_dn
      - level shifters between VCCD and the rail, no static current
      - delay at most 50 ns at a 1.5 V rail
    * - cal_ctrl
      - calibration logic in sky130_fd_sc_hd (rtl/cal_ctrl.sv)
-     - 32 flip-flops, 190 cells, 2006 um2 after the flow
+     - 32 flip-flops, 190 cells, 2006 um2 (flow bench, routed)
 
 Ports
 -----
@@ -157,7 +157,7 @@ clock keeps it in reset. The times below count from that release, at 4 MHz.
 
 A reset by por or EN keeps the codes, and the next release runs a whole search again. From an
 empty output at 2.5 V peak and 20 uA the detector releases after about 3.5 us, and ACTIVE rises
-15 to 17 us after the input starts (startup bench, every corner).
+15 to 17 us after the input starts (startup bench, every corner, extracted core).
 
 Performance
 -----------

@@ -425,3 +425,25 @@ with the extracted bridge, comparator and DAC unless named otherwise.
   joins 6 to 13 ns earlier than in the model. This is most of the model's -1.6 to -1.9 % error
   at the hot corners. The cause is thought to be the first stage charging during the pin's
   overshoot in the circuit, and is not confirmed.
+
+Detector bench at a longer step bound
+-------------------------------------
+
+The detector bench (whole circuit with EN low, ss_cold) ran in about half the time with its step
+bound at 10 ns instead of 1 ns, but its passive output rose by 40 mV (2.209 against 2.168 V) and
+the release margin by 51 mV, so the longer steps misjudged the bridge's conduction near the
+pin peaks. The bench keeps 1 ns.
+
+Calibration logic through the flow
+----------------------------------
+
+These were met while setting up flow/run.sh (stock OpenROAD flow on sky130hd).
+
+- OpenSTA's check_setup returns 1 when it finds nothing and 0 when it finds problems, so the
+  first timing script failed a clean design. flow/sta.tcl now tests for the inverse.
+- The router's DRC report and its antenna log are empty files when clean. The counts are read
+  from the route log and held against both reports.
+- The flow read the SDC's 250 ns period as 250 ps for ABC; ABC_CLOCK_PERIOD_IN_PS is set in
+  flow/config.mk.
+- The platform has one RC corner, so the slow and fast Liberty corners are timed on the same
+  nominal extraction. The kit has no sky130_fd_sc_hd Liberty above 100 C.
