@@ -54,12 +54,19 @@ typical: deps rtl layout
 	  signoff sim signoff/crossrect.toml $$bench --corner tt || exit 1; \
 	done
 
-# every configuration, whole
+# every configuration, whole; the drawn cells' and the detector's short configurations run on two
+# cores each beside crossrect, and their logs are printed after it
 signoff: deps rtl layout
 	mkdir -p build
+	for config in $(filter-out signoff/crossrect.toml,$(CONFIGS)); do \
+	  signoff run -j 2 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	signoff run signoff/crossrect.toml | tee build/signoff-crossrect.log; \
+	wait; \
 	status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE 'SIGNOFF (PASS|OPEN)' || status=1; \
+	  name=$$(basename $$config .toml); \
+	  [ $$name = crossrect ] || cat build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -qE 'SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
 # a PNG of each drawn cell for the datasheet, doc/plots/CELL_layout.png

@@ -1,5 +1,7 @@
 crossrect active mode at 3.3 V peak and 1 mA, from an empty output
-.param vpk=3.3 iload=1m amp_ratio=1.05 tstop=45u
+.param vpk=3.3 iload=1m amp_ratio=1.05 tstop=36u
+* Active mode starts by 17 us at every corner and the rail settles within 0.2 % about 8 us
+* later, so the last ten cycles before 36 us are measured on a settled rail.
 .include benches/lib/harness.spice
 * steps of 1 ns at most, because longer ones let a gate-drive latch flip within one step
 .tran 1n {tstop} 0 1n

@@ -7,11 +7,14 @@ Vcore vccd 0 {vdd}
 Vrail rail_src 0 {vcal_3v3}
 Rrail rail_src vra 2
 
-* pins at the rail plus a swept offset
+* pins at the rail plus a swept offset, each from its own centre so that one sweep holds both
+* comparators' windows
 Voffset offset 0 0
-Bpin_a pin_a_src 0 V = v(vra) + v(offset)
+Vcentre_a centre_a 0 0
+Vcentre_b centre_b 0 0
+Bpin_a pin_a_src 0 V = v(vra) + v(offset) + v(centre_a)
 Rpin_a pin_a_src vinp 100
-Bpin_b pin_b_src 0 V = v(vra) + v(offset)
+Bpin_b pin_b_src 0 V = v(vra) + v(offset) + v(centre_b)
 Rpin_b pin_b_src vinn 100
 
 * The bench sets what the logic and the shifters would: bias legs on, cal at rail levels
@@ -58,13 +61,19 @@ cw_big_b big_b 0 15f
 .csparam vcal_5v0={vcal_5v0}
 .csparam vact_5v0={vact_5v0}
 
+* With the kit's HSPICE-compatible behaviour every point of a DC sweep starts a fresh
+* operating point. The direct Newton start fails at tt after its 100 iterations and gmin
+* stepping then converges, so the sweeps go to gmin stepping at once (same trip points within
+* the printed digits, a code deck at tt in 24 s against 56 s).
+.option noopiter gminsteps=5
+
 .control
-* Loop state lives in shell variables, because each sweep makes a new current plot.
 * The trip point is where raw crosses half the rail. At code 0 it is found by a wide coarse
 * sweep and a fine one around it, which also gives the level of the first-stage output d2 at
 * the trip. d2 moves smoothly, so each later code is swept in 0.75 mV steps in a window just
 * above the trip point of the code before, and the trip is where d2 crosses that level. When d2
-* does not cross inside the window, the trip is looked for again over the whole range.
+* does not cross inside the window, the trip is looked for again over the whole range. Each
+* comparator's pin has its own centre, so one sweep gives both windows.
 op
 let high_now = v(vccd)
 let rail_half_now = 0.5*v(vra)
@@ -78,23 +87,21 @@ meas dc coarse_b when v(raw_b)=$rail_half rise=1
 set coarse_a = "$&coarse_a"
 set coarse_b = "$&coarse_b"
 destroy
-let low = $coarse_a - 1.2e-3
-let top = $coarse_a + 1.2e-3
-dc voffset $&low $&top 0.1m
+alter vcentre_a dc = $coarse_a
+alter vcentre_b dc = $coarse_b
+dc voffset -1.2m 1.2m 0.1m
 let trip = 1
 meas dc trip when v(raw_a)=$rail_half rise=1
 let at_trip = 0
 meas dc at_trip find v(xcore.xcmp_a.d2) at=$&trip
+let trip = trip + $coarse_a
 set last_a = "$&trip"
 set switch_a = "$&at_trip"
-destroy
-let low = $coarse_b - 1.2e-3
-let top = $coarse_b + 1.2e-3
-dc voffset $&low $&top 0.1m
 let trip = 1
 meas dc trip when v(raw_b)=$rail_half rise=1
 let at_trip = 0
 meas dc at_trip find v(xcore.xcmp_b.d2) at=$&trip
+let trip = trip + $coarse_b
 set last_b = "$&trip"
 set switch_b = "$&at_trip"
 destroy
@@ -124,42 +131,45 @@ while $code < 32
   alter vcb4 dc = $&level
 
   set found_a = 0
-  let low = $last_a + 0.2e-3
-  let top = $last_a + 2.45e-3
-  dc voffset $&low $&top 0.75m
-  let first = v(xcore.xcmp_a.d2)[0]
-  let final = v(xcore.xcmp_a.d2)[length(v(xcore.xcmp_a.d2)) - 1]
-  if first > $switch_a
-    if final < $switch_a
+  set found_b = 0
+  alter vcentre_a dc = $last_a
+  alter vcentre_b dc = $last_b
+  dc voffset 0.2m 2.45m 0.75m
+  let final = length(v(xcore.xcmp_a.d2)) - 1
+  if v(xcore.xcmp_a.d2)[0] > $switch_a
+    if v(xcore.xcmp_a.d2)[final] < $switch_a
       meas dc trip when v(xcore.xcmp_a.d2)=$switch_a fall=1
-      set last_a = "$&trip"
+      let trip = trip + $last_a
+      set next_a = "$&trip"
       set found_a = 1
     end
   end
+  if v(xcore.xcmp_b.d2)[0] > $switch_b
+    if v(xcore.xcmp_b.d2)[final] < $switch_b
+      meas dc trip when v(xcore.xcmp_b.d2)=$switch_b fall=1
+      let trip = trip + $last_b
+      set next_b = "$&trip"
+      set found_b = 1
+    end
+  end
   destroy
+  if $found_a = 1
+    set last_a = "$next_a"
+  end
+  if $found_b = 1
+    set last_b = "$next_b"
+  end
+
   if $found_a = 0
+    alter vcentre_a dc = 0
     dc voffset -60m 60m 0.5m
     let trip = 1
     meas dc trip when v(xcore.xcmp_a.d2)=$switch_a fall=1
     set last_a = "$&trip"
     destroy
   end
-
-  set found_b = 0
-  let low = $last_b + 0.2e-3
-  let top = $last_b + 2.45e-3
-  dc voffset $&low $&top 0.75m
-  let first = v(xcore.xcmp_b.d2)[0]
-  let final = v(xcore.xcmp_b.d2)[length(v(xcore.xcmp_b.d2)) - 1]
-  if first > $switch_b
-    if final < $switch_b
-      meas dc trip when v(xcore.xcmp_b.d2)=$switch_b fall=1
-      set last_b = "$&trip"
-      set found_b = 1
-    end
-  end
-  destroy
   if $found_b = 0
+    alter vcentre_b dc = 0
     dc voffset -60m 60m 0.5m
     let trip = 1
     meas dc trip when v(xcore.xcmp_b.d2)=$switch_b fall=1
@@ -171,103 +181,67 @@ while $code < 32
   let next = $code + 1
   set code = "$&next"
 end
-* Quiet searches: the logic's rule at DC with cal raised and no noise, keeping a trial bit
-* while raw reads 1. First at the calibration rail of a 3.3 V peak, then
-* at that of a 5.0 V peak, where the trip points are then found again at its active rail.
-alter vcal dc = 1
-set pass = 0
-while $pass < 2
-  if $pass = 0
-    alter vrail dc = $&vcal_3v3
-  else
-    alter vrail dc = $&vcal_5v0
-  end
-  set code_a = 0
-  set code_b = 0
-  set bit = 16
-  while $bit > 0
-    let trial = $code_a + $bit
-    set trial_a = "$&trial"
-    let trial = $code_b + $bit
-    set trial_b = "$&trial"
-    let rest = $trial_a
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca0 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca1 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca2 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca3 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca4 dc = $&level
-    let rest = $trial_b
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb0 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb1 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb2 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb3 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb4 dc = $&level
-    op
-    if v(raw_a) > 0.5*v(vra)
-      set code_a = $trial_a
-    end
-    if v(raw_b) > 0.5*v(vra)
-      set code_b = $trial_b
-    end
-    destroy
-    let next = floor($bit/2)
-    set bit = "$&next"
-  end
-  echo "quiet_code $pass $code_a $code_b"
-  let next = $pass + 1
-  set pass = "$&next"
-end
+alter vcentre_a dc = 0
+alter vcentre_b dc = 0
 
-* trip points at the active rail of a 5.0 V peak with the codes of its calibration rail, as
-* pin over rail like the search deck's
-    let rest = $code_a
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca0 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca1 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca2 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca3 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vca4 dc = $&level
-    let rest = $code_b
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb0 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb1 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb2 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb3 dc = $&level
-    let rest = floor(rest/2)
-    let level = $high*(rest - 2*floor(rest/2))
-    alter vcb4 dc = $&level
+* Quiet search at the calibration rail of a 5.0 V peak: the logic's rule at DC with cal
+* raised and no noise, keeping a trial bit while raw reads 1. At the 3.3 V peak's calibration
+* rail the bench applies the same rule to the swept trip points.
+alter vcal dc = 1
+alter vrail dc = $&vcal_5v0
+set code_a = 0
+set code_b = 0
+set bit = 16
+while $bit > 0
+  let trial = $code_a + $bit
+  set trial_a = "$&trial"
+  let trial = $code_b + $bit
+  set trial_b = "$&trial"
+  let rest = $trial_a
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vca0 dc = $&level
+  let rest = floor(rest/2)
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vca1 dc = $&level
+  let rest = floor(rest/2)
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vca2 dc = $&level
+  let rest = floor(rest/2)
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vca3 dc = $&level
+  let rest = floor(rest/2)
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vca4 dc = $&level
+  let rest = $trial_b
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vcb0 dc = $&level
+  let rest = floor(rest/2)
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vcb1 dc = $&level
+  let rest = floor(rest/2)
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vcb2 dc = $&level
+  let rest = floor(rest/2)
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vcb3 dc = $&level
+  let rest = floor(rest/2)
+  let level = $high*(rest - 2*floor(rest/2))
+  alter vcb4 dc = $&level
+  op
+  if v(raw_a) > 0.5*v(vra)
+    set code_a = $trial_a
+  end
+  if v(raw_b) > 0.5*v(vra)
+    set code_b = $trial_b
+  end
+  destroy
+  let next = floor($bit/2)
+  set bit = "$&next"
+end
+echo "quiet_code_5v0 $code_a $code_b"
+
+* trip points at the active rail of a 5.0 V peak with those codes, as pin over rail like the
+* search deck's
 alter vcal dc = 0
 alter vrail dc = $&vact_5v0
 op
@@ -282,22 +256,18 @@ meas dc coarse_b when v(raw_b)=$rail_half rise=1
 set coarse_a = "$&coarse_a"
 set coarse_b = "$&coarse_b"
 destroy
-let low = $coarse_a - 1.2e-3
-let top = $coarse_a + 1.2e-3
-dc voffset $&low $&top 0.1m
+alter vcentre_a dc = $coarse_a
+alter vcentre_b dc = $coarse_b
+dc voffset -1.2m 1.2m 0.1m
+let over = v(vinp) - v(vra)
 let trip = 1
 meas dc trip when v(raw_a)=$rail_half rise=1
-let over = v(vinp) - v(vra)
 let at_pin = 1
 meas dc at_pin find over at=$&trip
 set active_a = "$&at_pin"
-destroy
-let low = $coarse_b - 1.2e-3
-let top = $coarse_b + 1.2e-3
-dc voffset $&low $&top 0.1m
+let over = v(vinn) - v(vra)
 let trip = 1
 meas dc trip when v(raw_b)=$rail_half rise=1
-let over = v(vinn) - v(vra)
 let at_pin = 1
 meas dc at_pin find over at=$&trip
 set active_b = "$&at_pin"

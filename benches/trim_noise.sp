@@ -34,6 +34,8 @@ xdac tp tn 0 nb_cmp d0 d1 d2 d3 d4 trim_dac
 Craw raw 0 25f
 Cbig big 0 15f
 
+* every DC point is a fresh operating point here (see trim_codes.sp): go to gmin stepping at once
+.option noopiter gminsteps=5
 .control
 * trip point of raw, coarse then fine
 op

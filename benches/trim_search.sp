@@ -6,7 +6,7 @@ crossrect trim search by the calibration logic with input noise, then each compa
 * rails: core from {vdd}; the control rail sits at the calibration level of a 3.3 V peak and
 * moves to its active level once the first trip points are measured
 Vcore vccd 0 {vdd}
-Brail rail_src 0 V = {vcal_3v3} + ({vact_3v3} - {vcal_3v3})*min(max((v(ramp) - 42m)/5m, 0), 1)
+Brail rail_src 0 V = {vcal_3v3} + ({vact_3v3} - {vcal_3v3})*min(max((v(after) - 2m)/5m, 0), 1)
 Rrail rail_src vra 2
 
 * 4 MHz clock through a standard-cell buffer
@@ -15,25 +15,37 @@ Rclock clock_src clock_in 200
 Venable en_src 0 {vdd}
 Renable en_src en 1k
 
-* Pins 20 mV below the rail, then slow ramps to 20 mV above it once active mode is entered:
-* the first at the calibration rail, the second after the step to the active rail.
-* 10 mV/us puts a comparator delay of 10 ns at 0.1 mV.
-.param noise_sigma=0 noise_step=50n
+* Pins 20 mV below the rail once active mode is entered, then a slow ramp upward at the
+* calibration rail until both comparators have tripped (or 20 mV above the rail), the step
+* to the active rail, and a second ramp there. 10 mV/us puts a comparator delay of 10 ns at
+* 0.1 mV. The integrators below count in volts of ramp.
+.param noise_sigma=0 noise_step=125n
 Cramp ramp 0 1
 Rramp ramp 0 1e12
-Bramp 0 ramp I = v(active) > {0.5*vdd} ? 10k : 0
+Bramp 0 ramp I = (v(active) > {0.5*vdd} && v(first) < 0.5) ? 10k : 0
+Cfirst first 0 1
+Rfirst first 0 1e12
+Bfirst 0 first I = (v(ramp) > 40m || (v(ramp) > 1m && v(xrig.raw_a) > 0.5*v(vra) && v(xrig.raw_b) > 0.5*v(vra))) ? 1e8 : 0
+Cafter after 0 1
+Rafter after 0 1e12
+Bafter 0 after I = v(first) > 0.5 ? 10k : 0
 Cramp2 ramp2 0 1
 Rramp2 ramp2 0 1e12
-Bramp2 0 ramp2 I = v(ramp) > 50m ? 10k : 0
-Boffset offset 0 V = v(ramp) < 40m ? v(ramp) - 20m : v(ramp2) - 20m
+Bramp2 0 ramp2 I = v(after) > 10m ? 10k : 0
+* the run stops 50 ns after both have tripped at the active rail, so the crossings lie inside it
+Csecond second 0 1
+Rsecond second 0 1e12
+Bsecond 0 second I = (v(ramp2) > 41m || (v(ramp2) > 1m && v(xrig.raw_a) > 0.5*v(vra) && v(xrig.raw_b) > 0.5*v(vra))) ? 1e7 : 0
+Boffset offset 0 V = v(first) < 0.5 ? v(ramp) - 20m : v(ramp2) - 20m
 
-* Input noise of each comparator, sized by the trim bench from a .noise run and held for
-* noise_step, long against the comparator's own response and short against a bit's clocks.
+* Input noise of each comparator while cal is high, sized by the trim bench from a .noise run
+* and held for noise_step, long against the comparator's own response and short against a
+* bit's clocks. The trip points after the search are read without it.
 Vnoise_a noise_a 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 Vnoise_b noise_b 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
-Bpin_a pin_a_src 0 V = v(vra) + v(offset) + v(noise_a)
+Bpin_a pin_a_src 0 V = v(vra) + v(offset) + (v(cal_a) > {0.5*vdd} ? v(noise_a) : 0)
 Rpin_a pin_a_src vinp 100
-Bpin_b pin_b_src 0 V = v(vra) + v(offset) + v(noise_b)
+Bpin_b pin_b_src 0 V = v(vra) + v(offset) + (v(cal_b) > {0.5*vdd} ? v(noise_b) : 0)
 Rpin_b pin_b_src vinn 100
 
 xrig vinp vinn vra vccd 0 por_c bias_ok raw_a_c raw_b_c en_b cal_a cal_b
@@ -48,8 +60,8 @@ xlogic clk en por_c bias_ok raw_a_c raw_b_c vccd 0 en_b cal_a cal_b
 * 2 uV (tt, one sample, schematic) and the run takes a quarter less time.
 .option reltol=3e-3
 .control
-save v(ramp) v(ramp2) v(vinp) v(vinn) v(vra) v(vccd) v(active) v(xrig.raw_a) v(xrig.raw_b) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4)
-stop when v(ramp2) > 41m
+save v(ramp) v(ramp2) v(second) v(first) v(vinp) v(vinn) v(vra) v(vccd) v(active) v(xrig.raw_a) v(xrig.raw_b) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4)
+stop when v(second) > 0.5
 run
 let half = 0.5*vecmax(v(vccd))
 meas tran t_active when v(active)=half rise=1

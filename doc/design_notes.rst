@@ -372,6 +372,20 @@ above:
    at tt and ss_cold, 4.52 and 7.95 ns at the hot corners on the schematic, 17.5 to 19.0 ns
    once drawn.
 
+Attempts on the reverse share
+-----------------------------
+
+The reverse_charge row (10 %) stays open with three recorded attempts, each described above.
+The share follows the comparator's turn-off, so the last two are the turn-off attempts.
+
+#. The comparator with the diode-and-read decision stage and the series snubber in the bridge:
+   7.1 to 9.3 % over corners on the schematic, 17.4 to 24.3 % with the drawn core (reverse
+   bench, extracted bridge, comparators and DACs).
+#. A turn-off offset switched in by the lead gate: 2.85 % at tt and 3.53 % at ss_cold on the
+   schematic, not taken because light-load pulses were cut short.
+#. An offset armed within each conduction: 2.66 % at tt and 2.51 % at ss_cold on the schematic,
+   not taken because it lost its effect once drawn.
+
 Whole-circuit runs slowed by the drawn bridge
 ---------------------------------------------
 
@@ -394,6 +408,35 @@ comparators' windows would have cut the deck's time by 38 % (trim bench, tt, nom
 up to 1.2 mV, more than a grid step. The first stage keeps some hysteresis, so a sweep that
 starts at another offset can land on the other branch near the trip. The change was dropped,
 and each comparator keeps its own sweep starting 0.2 mV above its last trip point.
+
+Trim DC points solved from scratch
+---------------------------------
+
+The trim code deck took 52 s a sample at tt against 13 to 20 s at the other corners (clean-clone
+sign-off run of 888337f). With the kit's HSPICE-compatible behaviour (ngbehavior=hsa, which the
+sign-off sets for sky130) ngspice solves every point of a DC sweep from scratch instead of
+continuing from the point before, so the deck's 480 points are 480 operating points. At tt the
+direct Newton start fails after its 100 iterations and gmin stepping then converges. The coarse
+sweep of 61 points took 10,422 iterations as the sign-off runs it and 255 without that behaviour,
+which the kit's models need. This also explains the hysteresis seen when the sweeps were merged
+(above): a point near the trip, solved from scratch, can land on either branch.
+
+The code and noise decks now go to gmin stepping at once with five steps (2,915 iterations for
+the same sweep), which printed the same trip points at every code within 0.3 uV (trim bench, tt,
+sample 1, extracted comparator and DAC). Each code's window is swept once for both comparators,
+each pin offset from its own centre, so every comparator sees exactly the points it saw before.
+The quiet search at the 3.3 V peak's calibration rail is now the search's rule applied to the
+swept trip points. The five fresh operating points it used read raw high at code 14 of sample 1,
+whose swept trip point is +0.29 mV, and so gave 14 and 15 against 13 and 14 from the rule. The
+code deck takes 14 s at tt instead of 56 s (sample 1, run by hand with the sign-off's settings
+on a loaded machine).
+
+The search deck held its noise sources for 50 ns through the whole run, and each held value was
+a breakpoint. The noise now reaches the pins only while cal is high and is held for 125 ns, still
+short against a bit's four clocks, and the ramps that read the trip points end 5 ns after both
+comparators have tripped (or at 20 mV) instead of at 20 mV. The trip points after the search are
+therefore read without noise. For tt sample 1 the run took 4,650 accepted time points instead of
+6,217 and 42.9 s instead of 52.5 s (by hand, sign-off settings); the logic chose the same codes.
 
 Model bench and real-number model
 ---------------------------------

@@ -144,26 +144,40 @@ def test_code_out_of_range_fails():
         figures(line(0.0, 1.5), line(0.0, 1.5), search(0.1, 0.1, code_a=32))
 
 
-def quiet_log(with_active=True, active_mv=0.8):
-    lines = ["quiet_code 0 15 18", "quiet_code 1 14 17"]
+def active_log(with_active=True, active_mv=0.8):
+    lines = ["quiet_code_5v0 14 17"]
     if with_active:
         lines.append(f"active_trip_5v0 {active_mv * 1e-3} {-0.3e-3}")
     return "\n".join(lines)
 
 
-def test_quiet_log_read_in_millivolts():
-    quiet, active = trim_bench.quiet_results(quiet_log())
-    assert quiet == {"quiet_code_a": 15, "quiet_code_b": 18}
+def test_active_log_read_in_millivolts():
+    active = trim_bench.active_results(active_log())
     assert active[0] == pytest.approx(0.8)
     assert active[1] == pytest.approx(-0.3)
 
 
-def test_quiet_log_without_the_active_trip_fails():
+def test_active_log_without_the_active_trip_fails():
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.quiet_results(quiet_log(with_active=False))
+        trim_bench.active_results(active_log(with_active=False))
 
 
-def test_quiet_log_with_a_failed_crossing_fails():
+def test_active_log_with_a_failed_crossing_fails():
     # a failed measure leaves the sentinel of 1 V in place
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.quiet_results(quiet_log(active_mv=1000.0))
+        trim_bench.active_results(active_log(active_mv=1000.0))
+
+
+@pytest.mark.parametrize("offset,expected", [(0.75, 16), (0.0, 15), (-0.1, 15), (20.0, 29), (-30.0, 0), (30.0, 31)])
+def test_quiet_code_keeps_the_highest_code_that_trips_below_zero(offset, expected):
+    # code c trips at (c - 16) * 1.5 mV - offset, one trial bit at a time
+    trips = [(code - 16) * 1.5 - offset for code in range(32)]
+    assert trim_bench.quiet_code(trips) == expected
+
+
+def test_quiet_code_follows_the_bits_not_the_nearest_code():
+    # a non-monotonic step at the middle carry: 16 trips above zero, 15 below; the search
+    # rejects the top bit and then keeps every lower one
+    trips = [(code - 16) * 1.5 + 0.5 for code in range(32)]
+    trips[15] = -0.2
+    assert trim_bench.quiet_code(trips) == 15

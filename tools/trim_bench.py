@@ -96,21 +96,28 @@ def search_results(log):
     return printed(log, needed, "search")
 
 
-def quiet_results(log):
-    """Codes of the quiet search at the 3.3 V peak's calibration rail, and the trip points
-    (mV) at the 5.0 V peak's active rail with the codes of its own calibration rail."""
-    quiet, active = {}, None
+def quiet_code(trips):
+    """The search's rule at DC on the swept trip points: a trial bit stays while the pins at
+    the rail lie above its trip point, so that raw reads 1."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if trips[code + bit] < 0:
+            code += bit
+    return code
+
+
+def active_results(log):
+    """Trip points (mV) at the 5.0 V peak's active rail with the codes of its calibration rail."""
+    active = None
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 4 and words[0] == "quiet_code":
-            quiet[int(words[1])] = (int(float(words[2])), int(float(words[3])))
-        elif len(words) == 3 and words[0] == "active_trip_5v0":
+        if len(words) == 3 and words[0] == "active_trip_5v0":
             active = (float(words[1]) * 1e3, float(words[2]) * 1e3)
-    if sorted(quiet) != [0, 1] or active is None:
-        raise BenchError("the code deck did not give the quiet searches")
+    if active is None:
+        raise BenchError("the code deck did not give the trip points at the active rail")
     if any(abs(value) > 20 for value in active):
         raise BenchError("no trip point found at the active rail")
-    return {"quiet_code_a": quiet[0][0], "quiet_code_b": quiet[0][1]}, active
+    return active
 
 
 def main():
@@ -118,7 +125,8 @@ def main():
         noise = printed(run_deck("trim_noise", "benches/trim_noise.sp"), ["noise_in_mv"], "noise")["noise_in_mv"]
         codes_log = run_deck("trim_codes", "benches/trim_codes.sp")
         trips_a, trips_b = code_trips(codes_log)
-        quiet, active_5v0 = quiet_results(codes_log)
+        quiet = {"quiet_code_a": quiet_code(trips_a), "quiet_code_b": quiet_code(trips_b)}
+        active_5v0 = active_results(codes_log)
         search_log = run_deck("trim_search", "benches/trim_search.sp", {"noise_sigma": noise * 1e-3})
         search = search_results(search_log)
         figures = trim_figures.figures(trips_a, trips_b, search, quiet, active_5v0, noise)
