@@ -437,6 +437,11 @@ short against a bit's four clocks, and the ramps that read the trip points end 5
 comparators have tripped (or at 20 mV) instead of at 20 mV. The trip points after the search are
 therefore read without noise. For tt sample 1 the run took 4,650 accepted time points instead of
 6,217 and 42.9 s instead of 52.5 s (by hand, sign-off settings); the logic chose the same codes.
+Most of the remaining points sat at the clock's edges, with a median step of 0.38 ns, because
+each corner of the pulse source is a breakpoint. A smooth square of the same period with edges
+of about 4 ns, squared by the clock buffer, gave 2,953 points and 29.5 s, the same codes, and
+trip points within 2 uV. The whole-circuit benches keep their pulse clock: a 16 us active run at
+ss_cold took 20,006 accepted points either way, because their 1 ns step bound sets the step.
 
 Model bench and real-number model
 ---------------------------------
