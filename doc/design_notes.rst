@@ -440,8 +440,9 @@ therefore read without noise. For tt sample 1 the run took 4,650 accepted time p
 Most of the remaining points sat at the clock's edges, with a median step of 0.38 ns, because
 each corner of the pulse source is a breakpoint. A smooth square of the same period with edges
 of about 4 ns, squared by the clock buffer, gave 2,953 points and 29.5 s, the same codes, and
-trip points within 2 uV. The whole-circuit benches keep their pulse clock: a 16 us active run at
-ss_cold took 20,006 accepted points either way, because their 1 ns step bound sets the step.
+trip points within 2 uV. The whole-circuit benches keep their pulse clock: the first 16 us of an
+active run at ss_cold took 20,006 accepted points, 1.25 a nanosecond, so their 1 ns step bound
+and not the clock sets the step there (the smooth clock was not run on them).
 
 Model bench and real-number model
 ---------------------------------
