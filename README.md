@@ -120,7 +120,8 @@ make typical    # builds the logic and the layouts, runs start-up, active and re
 make test       # the measurement tests (pytest)
 ```
 
-`make signoff` runs every configuration in signoff/ whole, as CI does (`.ci/run`). `make layout`
+`make signoff` runs every configuration in signoff/ whole, as CI does (`.ci/run`): crossrect on
+every core, and the four short configurations beside it on two cores each. `make layout`
 draws the bridge, the comparator and the trim DAC into build/layout, and `make plots` draws their
 pictures for the datasheet. Longer records run outside CI and write their results under doc/:
 `make crossings` runs each block's shortest bench at the crossings of the ranges
