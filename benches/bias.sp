@@ -17,8 +17,9 @@ vipresent rail vra 0
 xenable vccd 0 0 vccd vccd en_b sky130_fd_sc_hd__buf_2
 xdut vccd_bias 0 vra en_b nb_cmp nb_det vref bias_ok bias_present bias
 
-* comparator and DAC sinks: 60 unit copies, about 1 pF of gate
-xsink cmp_rail nb_cmp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=60 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* comparator and DAC sinks: 276 unit copies, the 2200 um2 of gate that both comparators'
+* sinks and DACs hang on nb_cmp
+xsink cmp_rail nb_cmp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=276 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detector
 xdsink det_rail nb_det 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,7 +51,7 @@ let present_rel = v(bias_present)/v(vra)
 meas tran t_present when present_rel=0.5 rise=1
 
 let t_settle_us = t_settle*1e6
-let i_unit_ua = icmp_end/60*1e6
+let i_unit_ua = icmp_end/276*1e6
 let ivccd_ua = ibias_end*1e6
 let t_ok_us = t_ok*1e6
 let ok_margin_us = (t_ok - t_within10)*1e6

@@ -11,7 +11,6 @@ Vcore vccd 0 {vdd}
 Vrail rail 0 {vrail}
 Ven en_src 0 {vdd}
 Ren en_src en_b 1k
-xbias vccd 0 rail en_b nb_cmp nb_det vref bias_ok bias_present bias
 
 * pin at the rail plus an offset, through a quiet source resistance
 Vpin pin_src rail dc 0 ac 1
@@ -29,8 +28,11 @@ Rd2 code d2 1k noisy=0
 Rd3 code d3 1k noisy=0
 Rd4 code d4 1k noisy=0
 
+* comparator and DAC ahead of the bias, so that they draw the mismatch of comparator a in the
+* code and search decks
 xcmp pin rail rail 0 nb_cmp cal calb tp tn raw big comparator
 xdac tp tn 0 nb_cmp d0 d1 d2 d3 d4 trim_dac
+xbias vccd 0 rail en_b nb_cmp nb_det vref bias_ok bias_present bias
 Craw raw 0 25f
 Cbig big 0 15f
 

@@ -328,22 +328,36 @@ ns. A tighter placement brought d4 to 6.4 fF and arm to 17.9 fF but still turned
 that never rests mid-rail before it can be drawn, so the comparator in the design is still the
 one without the offset, and the turn-off row stays open with three attempts.
 
-Search at ss_cold misled once the DAC and comparator were drawn
----------------------------------------------------------------
+Search at ss_cold misled by a slow bias leg
+-------------------------------------------
 
 With the comparators and DACs simulated from their extractions, the logic's search at ss_cold
-left residuals up to 6.7 mV, and in one sample of 30 (sample 21) it chose code 15 for both
-comparators where the search's rule applied at DC chose 17 and 28, so comparator b's trip lay
-at -10.1 mV, outside the bench's ramp window, and the sample gave no figure (trim bench,
-sign-off run). Both codes are 01111, the most significant bit rejected and every later one
-kept, which points at the first decision rather than at noise (0.12 to 0.19 mV at ss_cold by
-.noise). The noisy search and the rule at DC differed by up to 7.35 mV of residual at ss_cold,
-against at most 0.89 mV at the other corners. A likely cause is that each DAC switch sits in
-the drain path: while a bit is off its node falls to ground, and closing it recharges the 127
-fF of bit 4's extracted wiring and junctions from tp, at the slowest corner within the bit's
-1 us. This was not confirmed by a run. The ramps that read the trip points now span 20 mV
-either side of the rail, so such a sample is measured and fails its row instead of voiding the
-run. On the schematic the same search left at most 1.28 mV at ss_cold.
+left residuals up to 9.41 mV. In 12 of 21 samples it decided the most significant bit wrongly
+and every later bit rightly (trim bench, ss_cold, 21 samples, extracted comparator and DAC).
+Sample 21, for example, chose 15 for both comparators where the search's rule at DC gives 17
+and 28. We first suspected the DAC's bit switches, whose nodes are recharged from tp at each
+code change, but the first decision comes before any code change. A rerun of that sample's
+search deck with the inner nodes saved showed nb_cmp still rising when cal went high. The gated
+leg charges about 2200 um2 of sink and DAC gates with its own 0.72 uA at ss_cold, so nb_cmp rose
+at about 0.18 V/us from en_b at 0.51 us, stood at 0.73 V when the search began at 5.26 us, and
+reached its final 0.942 V only at about 9.5 us. The comparators were nearly unbiased for the
+first bit. The bias bench loaded nb_cmp with a fifth of that gate area, so it never showed
+this.
+
+The gated leg now has a kick. A copy of its diode compares nb_cmp with a quarter unit, and while
+nb_cmp is below that, about three more units flow in through a switch that en_b also gates. In
+the same rerun nb_cmp reached 0.914 V at 2.25 us and was within 1 mV of its final value by
+4.75 us. The bias bench now loads nb_cmp with the real gate area: the leg's current is within 5 %
+of its final value 3.23 us after the core rail starts at ss_cold and 2.73 us at tt, against
+5.47 and 4.08 us without the kick, and the core-rail current is 4.19 against 4.00 uA at ss_cold
+and 5.97 against 5.72 uA at tt (bias bench, schematic). With the kick the residual was 0.61 to
+1.39 mV at ss_cold, with every code at the rule's or one step from it (trim bench, 21 samples),
+0.13 to 0.87 mV at tt (4 samples), 0.50 to 1.44 mV at ff_hot and 0.39 to 1.02 mV at ss_hot
+(3 samples each), all with the comparator and DAC extracted and before the trim decks' changes
+below. With the bias settled, raw went high again 86 to 123 ns after a code change, well inside
+the 500 ns before the synchroniser samples it, so the DAC was left as drawn. Decisions within
+about 1 mV of the trip can still land either way: the same rerun stopped at 12 us chose 14
+instead of 17 for comparator a.
 
 Fourth attempt on the trim reach
 --------------------------------

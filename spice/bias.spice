@@ -67,6 +67,20 @@ xmps nb_cmp en_n cmp_src vccd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=
 xmnc nb_cmp nb_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnoff nb_cmp en_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* gated leg kick
+* nb_cmp carries about 4 pF of sink and DAC gates, which the leg's own current took
+* about 9 us to charge at ss_cold, well past the logic's 5 us wait. A copy of xmnc
+* reads nb_cmp against a quarter unit, and the kick adds about three units until
+* nb_cmp is a few tens of mV short of its final value. Once settled it costs the
+* quarter unit, and nothing while en_b is low.
+xmks ks vp vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a quarter unit, the kick ends at a quarter of the final current
+xmkr ks nb_cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmnc
+xmkip ksb ks vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, drives one switch gate
+xmkin ksb ks vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xmkc kc vp vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L 12 times a unit's for about three units, precision not needed
+xmke kd en_n kc vccd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmps
+xmkk nb_cmp ksb kd vccd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmps
+
 * vref
 * Vgs of xmnr plus the PTAT drop on xrref, within 15 mV over corners.
 * Two mirror units for 0.5 uA and 13 mV sigma against mismatch.

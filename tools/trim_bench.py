@@ -3,7 +3,8 @@
 
 The noise deck finds the comparator's input-referred noise by .noise at its trip point. The
 code and search decks hold the same transistors in the same order (benches/lib/trim_rig.spice,
-then the logic's kit buffers), so one seed gives both the same mismatch. The first sweeps each
+then the logic's kit buffers), so one seed gives both the same mismatch, and the noise deck
+places its comparator and DAC first, so that they are comparator a's. The first sweeps each
 code with the bench setting the DAC and applies the search's rule at DC; the second lets
 cal_ctrl search with that noise at the comparator inputs, then ramps the pins slowly through the
 rail to find the trip point that the search left, at the calibration rail and at the active one.
