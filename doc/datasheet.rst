@@ -43,7 +43,8 @@ Block diagram
      - NMOS 300 um, PMOS lead 80 um and main 560 um, all l = 0.5 um, g5v0d10v5
    * - comparator (two)
      - common-gate PMOS pair with its sources at the pin and at VRA through matched switches,
-       NMOS sinks from the gated bias; the raw first-stage decision goes to the logic
+       NMOS sinks from the gated bias, cascodes that hold its trip point as the rail moves above
+       about 2.4 V; the raw first-stage decision goes to the logic
      - at most 30 uA with its DAC
    * - trim_dac (two)
      - 5-bit binary-weighted NMOS current DAC against 16.5 units in the opposite branch
@@ -226,8 +227,9 @@ GDS that ``make layout`` writes.
        bands every 2.5 um across the fingers to the pin trunks, the VSS columns and the VR bar,
        guard rings on every device, the 10 pF snubber as six MIM units
    * - comparator
-     - 98.7 x 59.6 um
-     - input pair ABBA with end dummies, sinks and input switches in matched rows with dummies
+     - 108.6 x 67.8 um
+     - input pair ABBA with end dummies, sinks and input switches in matched rows with dummies,
+       the cascodes and their gate branch beside the logic
    * - trim_dac
      - 145.7 x 61.2 um
      - 7 x 7 common-centroid array of units (bit 0 in the middle, every bit mirrored through it,

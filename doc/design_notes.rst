@@ -37,13 +37,78 @@ draws about 5 uA from VRA while the pin is low.
 Comparator trip point moving with the rail
 ------------------------------------------
 
-At a fixed trim code the trip point moved from +19 mV at a 1.5 V rail to -9 mV at 5.0 V (DC
-sweep of the comparator alone, tt). The pin-side input device sees the whole rail across it,
-while the reference device sits at its own VSG, and the reference sink's drain also follows the
-rail. Lengthening the pair from 2 um to 3 um reduced the drift between 2.5 V and 5.0 V from
-12.5 mV to 11.5 mV, about 4.6 mV/V. The calibration runs at the rail of the moment, so the
-residual grows by that slope when the rail changes afterwards. A cascode on the pin-side device
-is the fix, and it needs its own headroom study at 1.5 V.
+At a fixed trim code the trip point moved from +10.9 mV at a 1.5 V rail to -7.0 mV at 5.0 V
+(comparator_drift bench, code 16, tt, schematic). The calibration runs at the passive rail and
+active mode runs several hundred millivolts higher, so the residual grew by the trip's move
+between those rails, up to 2.7 mV at ff_hot from 4.39 V to 4.79 V. Two drains followed the
+rail. The pin-side input device had its drain at tp, about 0.9 V, and saw the whole rail, while
+the reference device is a diode at its own VSG of about 1.2 V. The reference sink had its drain
+on tn, one VSG below the rail, while the pin-side sink sits at tp. With an ideal source holding
+each drain in turn (DC operating points, tt, schematic), the pin device gave about 80 % of the
+move from 2.85 V to 5.0 V and the reference sink the rest. Lengthening the pair from 2 um to
+3 um had cut the move between 2.5 V and 5.0 V only from 12.5 mV to 11.5 mV.
+
+Both drains are now held. A PMOS cascode (xc_pin) keeps the pin device's drain at tn. Its gate
+vc comes from a quarter-size copy of the reference diode and of the cascode, stacked under the
+rail and fed with 1.5 uA (xb1, xb2, xkb). The two VSG take about 2.4 V at tt and 2.7 V at
+ss_cold. Below that vc sits at ground, and the cascode is a closed switch. An NMOS cascode
+(xck_ref) with its gate on the keeper's diode stack (kb) holds the reference sink's drain near
+0.75 V at tt. With equal drains the trip at code 16 rose to +3.4 mV at tt, so the reference
+sink was widened from 24 um to 25 um to bring it back to +0.9 mV.
+
+The trip point at code 16, in mV (comparator_drift bench, schematic):
+
+=======  ======  ======  ======  ======  ======  ======  ======  ===========  ===========
+corner   design  1.5 V   2.85 V  3.11 V  4.39 V  4.79 V  5.0 V   2.85-3.11 V  4.39-4.79 V
+=======  ======  ======  ======  ======  ======  ======  ======  ===========  ===========
+tt       before  10.91   0.86    0.12    -3.52   -5.51   -6.96   -0.74        -1.99
+tt       after   9.69    0.85    0.80    0.78    0.75    0.70    -0.06        -0.03
+ss_cold  before  7.70    -2.37   -3.02   -6.21   -7.79   -8.91   -0.65        -1.58
+ss_cold  after   7.37    -2.69   -2.70   -2.60   -2.58   -2.59   -0.01        0.02
+ss_hot   before  12.29   0.22    -0.65   -4.82   -7.15   -8.90   -0.88        -2.33
+ss_hot   after   10.88   0.34    0.22    -0.01   -0.12   -0.24   -0.13        -0.11
+ff_hot   before  17.30   5.78    4.86    0.29    -2.40   -4.41   -0.93        -2.69
+ff_hot   after   15.45   6.60    6.43    6.02    5.84    5.66    -0.17        -0.18
+=======  ======  ======  ======  ======  ======  ======  ======  ===========  ===========
+
+Below about 2.4 V the cascode has no headroom, and from 1.5 V to 2.85 V the trip still moves by
+8.8 mV at tt and 10.0 mV at ss_cold (10.0 mV and 10.1 mV before). At a 1.5 V rail tn sits at
+about 0.26 V (tt) and the reference sink is in triode. The comparator still works there. With its 3.3 V rail
+replaced by 1.5 V, the comparator bench gave a turn-off of 10.5 ns at tt and 12.0 ns at ss_cold
+(10.8 and 12.1 ns before) and a turn-on of 25.0 and 33.0 ns (26.3 and 34.8 ns before).
+
+The comparator bench on the schematic gave the figures below, with those before the change in
+parentheses. t_off_ns and i_ua are the worse of the 3.3 V and 5.0 V rails, and big_mv is at
+3.3 V.
+
+=======  ===================  ===================  ===================
+corner   t_off_ns             i_ua                 big_mv
+=======  ===================  ===================  ===================
+tt       10.65 (10.65)        20.09 (19.15)        91.4 (89.9)
+ss_cold  11.46 (11.39)        15.40 (14.79)        69.3 (68.2)
+ss_hot   11.17 (11.13)        23.41 (22.27)        107.6 (106.8)
+ff_hot   10.40 (10.79)        27.60 (26.23)        126.1 (124.7)
+=======  ===================  ===================  ===================
+
+The cascode's gate branch and the wider reference sink cost about 1.4 uA at ff_hot. Three
+designs were run on the comparator_drift bench at tt and ss_cold:
+
+#. A pin-side cascode alone (w=24 l=1, and its copy at w=6 l=1): the trip moved -0.20 mV and
+   -0.39 mV over the two steps at tt, -0.24 mV and -0.28 mV at ss_cold. The reference sink's
+   drain still followed the rail. Turn-off took 11.24 ns at tt (comparator bench).
+#. The same with the reference sink's cascode: -0.07 mV and -0.03 mV at tt, -0.11 mV and
+   +0.01 mV at ss_cold, but turn-off took 11.50 ns at tt and 12.23 ns at ss_cold.
+#. A cascode of w=8 l=0.5 (copy w=2 l=0.5), which puts less junction on tp than the pin device's
+   drain did: -0.08 mV and -0.04 mV at tt, -0.03 mV and 0.00 mV at ss_cold, 10.81 ns at tt and
+   11.49 ns at ss_cold. This is the design above, with the reference sink then widened.
+
+The comparator was then drawn again with both cascodes and the gate branch on the logic side of
+its rows (DRC clean, LVS matched, 7356 um2 against 5878 um2). Extracted, the trip moved 0.05,
+0.01 and 0.18 mV at most over the two steps at tt, ss_cold and ff_hot (comparator_drift bench,
+now the row trip_drift in signoff/comparator.toml), the turn-off took 17.0, 18.5 and 17.9 ns
+against 16.9 to 18.5 ns before, and the current 20.3, 15.2 and 28.3 uA (comparator bench). The
+trim bench on two samples at each of tt, ss_cold and ff_hot gave residuals at the active rail of
+0.45 to 1.61 mV, against up to 2.85 mV in the same tt sample before.
 
 Transient stalls during the 5 V inrush
 --------------------------------------

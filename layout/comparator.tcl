@@ -6,8 +6,13 @@ set devices {
     xs_cal    pfet 4    0.5 1  s_pin calb vr
     xs_ref    pfet 4    0.5 1  s_ref vss  vr
     xm_ref    pfet 24   3   1  tn    tn   s_ref
-    xm_pin    pfet 24   3   1  tp    tn   s_pin
-    xk_ref    nfet 24   2.5 1  tn    nb   vss
+    xm_pin    pfet 24   3   1  yp    tn   s_pin
+    xc_pin    pfet 8    0.5 1  tp    vc   yp
+    xb1       pfet 6    3   1  b1    b1   vra
+    xb2       pfet 2    0.5 1  vc    vc   b1
+    xkb       nfet 6    2   1  vc    nb   vss
+    xk_ref    nfet 25   2.5 1  kr    nb   vss
+    xck_ref   nfet 6    1   1  tn    kb   kr
     xk_pin    nfet 20   2.5 1  tp    nb   vss
     xkp       pfet 1    4   1  kb    tn   vra
     xkd1      nfet 2    1   1  kb    kb   kc
@@ -34,9 +39,9 @@ set devices {
 # left), tied off to the rail of its well. The switch row sits at the top, farthest from
 # the NMOS, because pin swings below vss.
 set rows {
-    sinks    {xkd2 xkd1 xbig_n xi3_n xbig_read xi2_n xi1_n xread xclamp xkeep}
+    sinks    {xkb xkd2 xkd1 xbig_n xi3_n xbig_read xi2_n xi1_n xread xclamp xkeep xck_ref}
              {d xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref d}
-    pair     {xbig_p xi3_p xbig_pull xi2_p xkp xi1_p xpull}
+    pair     {xb1 xb2 xbig_p xi3_p xbig_pull xi2_p xkp xi1_p xpull xc_pin}
              {d xm_ref xm_pin xm_pin xm_ref d}
     switches {}
              {d xs_pin xs_cal xs_ref xs_ref xs_cal xs_pin d}
@@ -47,7 +52,7 @@ set rows {
 # rightmost contact, and a port of the right side at the right edge. Channels and the spine
 # keep this order, so that the rails lie between tp and tn.
 set ports {pin vr vra vss nb cal calb tp tn raw big}
-set net_order {tp vss vra tn d2 x1 kb kc x2 d3 raw big s_pin s_ref nb cal calb pin vr}
+set net_order {tp vss vra tn yp kr d2 x1 kb kc x2 d3 raw big vc b1 s_pin s_ref nb cal calb pin vr}
 set rail(pfet) vra
 set rail(nfet) vss
 

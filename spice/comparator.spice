@@ -11,10 +11,22 @@ xs_ref s_ref vss vr vra sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 p
 
 * common-gate pair
 xm_ref tn tn s_ref vra sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 72 um2 for under 1 mV sigma, long for a trip that moves little with the rail
-xm_pin tp tn s_pin vra sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xm_ref
+xm_pin yp tn s_pin vra sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xm_ref
+
+* pin-side cascode and its gate
+* The cascode holds yp near tn, so both devices of the pair see the same VSD and the trip
+* point stays put as the rail moves. Below about 2.4 V of rail (2.7 V at ss_cold) vc sits at
+* ground and the cascode is a closed switch, so the pair works there as it did without it.
+xc_pin tp vc yp vra sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow, less junction on tp than the pin device's drain had
+xb1 b1 b1 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of xm_ref at a quarter of its current, so b1 sits at tn
+xb2 vc vc b1 vra sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of xc_pin at a quarter of its current, so yp sits at b1
+xkb vc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 uA from the 1 uA unit
 
 * sinks, the trim adds to them on the pin drain (tp) and the reference gate (tn)
-xk_ref tn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4.8 uA, the pin side's 4 uA plus the diode's share at the trip
+* The reference sink sits under a cascode from the keeper's diode stack (kb), which holds kr a
+* little below tp. Its drain would otherwise follow the rail through tn.
+xk_ref kr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 5 uA, the pin side's 4 uA plus the diode's share, sets the trip at code 16 near 0 at tt
+xck_ref tn kb kr vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, kr stays near 0.75 V at tt
 xk_pin tp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA from the 1 uA unit, 50 um2
 
 * keeper
