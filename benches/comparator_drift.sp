@@ -49,8 +49,11 @@ xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 cw a vss 20f
 .ends
 
-* every DC point is a fresh operating point with the kit's HSPICE-compatible behaviour (see
-* trim_codes.sp): go to gmin stepping at once
+* With the kit's HSPICE-compatible behaviour ngspice solves every DC point from scratch unless
+* the circuit holds an event-driven instance, so an idle one on the core rail makes each point
+* start from the one before. Fresh operating points still go to gmin stepping at once.
+.model idle_bridge adc_bridge(in_low=0.5 in_high=1.0)
+aidle [vccd] [idle] idle_bridge
 .option noopiter gminsteps=5
 
 .control

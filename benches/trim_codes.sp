@@ -61,10 +61,11 @@ cw_big_b big_b 0 15f
 .csparam vcal_5v0={vcal_5v0}
 .csparam vact_5v0={vact_5v0}
 
-* With the kit's HSPICE-compatible behaviour every point of a DC sweep starts a fresh
-* operating point. The direct Newton start fails at tt after its 100 iterations and gmin
-* stepping then converges, so the sweeps go to gmin stepping at once (same trip points within
-* the printed digits, a code deck at tt in 24 s against 56 s).
+* With the kit's HSPICE-compatible behaviour ngspice solves every DC point from scratch unless
+* the circuit holds an event-driven instance, so an idle one on the core rail makes each point
+* start from the one before. Fresh operating points still go to gmin stepping at once.
+.model idle_bridge adc_bridge(in_low=0.5 in_high=1.0)
+aidle [vccd] [idle] idle_bridge
 .option noopiter gminsteps=5
 
 .control

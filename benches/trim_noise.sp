@@ -36,7 +36,11 @@ xbias vccd 0 rail en_b nb_cmp nb_det vref bias_ok bias_present bias
 Craw raw 0 25f
 Cbig big 0 15f
 
-* every DC point is a fresh operating point here (see trim_codes.sp): go to gmin stepping at once
+* With the kit's HSPICE-compatible behaviour ngspice solves every DC point from scratch unless
+* the circuit holds an event-driven instance, so an idle one on the core rail makes each point
+* start from the one before. Fresh operating points still go to gmin stepping at once.
+.model idle_bridge adc_bridge(in_low=0.5 in_high=1.0)
+aidle [vccd] [idle] idle_bridge
 .option noopiter gminsteps=5
 .control
 * trip point of raw, coarse then fine

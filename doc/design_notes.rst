@@ -508,7 +508,17 @@ The quiet search at the 3.3 V peak's calibration rail is now the search's rule a
 swept trip points. The five fresh operating points it used read raw high at code 14 of sample 1,
 whose swept trip point is +0.29 mV, and so gave 14 and 15 against 13 and 14 from the rule. The
 code deck takes 14 s at tt instead of 56 s (sample 1, run by hand with the sign-off's settings
-on a loaded machine).
+on a loaded machine). With the bias kick and the comparator's cascodes added afterwards, gmin
+stepping fails at about a third of the points at tt and source stepping takes over, and in the
+clean-clone CI run of e50ffe5 the deck took 48 s at tt, 61 s at ss_cold and 21 to 30 s at the
+hot corners. The same deck without the two options took 149,036 iterations against 62,608 (tt,
+sample 1, by hand). ngspice's source solves a DC point from the point before when the circuit
+holds an event-driven (XSPICE) instance, whatever the compatibility mode. An idle analog-to-
+digital bridge on the core rail in the code and noise decks (and in the comparator_drift bench)
+brought the same deck to 14,783 iterations and 11 s, with every trip point within 0.2 uV of the
+one solved from scratch (tt, sample 1, by hand). In the trim bench the figures of tt and ss_cold
+samples 1 and 2 agreed with those of the CI run within 0.4 uV, and the code deck took 8 to 21 s
+and the noise deck 1 to 2 s (sign-off runs, four at a time).
 
 The search deck held its noise sources for 50 ns through the whole run, and each held value was
 a breakpoint. The noise now reaches the pins only while cal is high and is held for 125 ns, still

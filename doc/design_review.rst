@@ -140,10 +140,13 @@ severity, the fix or the reason for none, and the row or run that covers it now.
      - serious
      - The trip moves about 5 mV per volt of rail, and calibration runs at the passive rail while
        active mode runs 0.26 V (3.3 V peak) to 0.40 V (5.0 V peak) higher.
-     - The trim bench now reads each sample's residual at the active rail. A self-cascode pair
-       cut the drift to 2.9 mV/V at tt, mostly above 3 V, and is not in the comparator yet,
-       because at a 1.5 V rail the reference sink falls into triode.
-     - own row residual_active (trim bench, 30 samples a corner), pending
+     - The trim bench reads each sample's residual at the active rail. A PMOS cascode on the
+       pin device, with its gate from a quarter-size copy of the reference diode and cascode,
+       and an NMOS cascode under the reference sink hold the trip within 0.2 mV over both steps
+       at every corner (comparator_drift bench, extracted). Below about 2.4 V of rail the
+       cascode is a closed switch, and the comparator works as before down to 1.5 V.
+     - own rows residual_active (trim bench, 30 samples a corner) and trip_drift
+       (signoff/comparator.toml)
    * - T3
      - serious
      - trim_reach -1.24 at ss_cold, and the step spreads about twice over corners because the
@@ -200,7 +203,16 @@ severity, the fix or the reason for none, and the row or run that covers it now.
        after the 100 uA cycles, which replaces three light-load runs. With the model bench (eight
        runs), the logic and flow benches and two more faults added, the clean-clone run of
        888337f took 3452 s (368 run-minutes: trim 154, active 58, model 52, reverse 51). Merging
-       the trim sweeps was tried and dropped (design notes). Not met: about twice the 30 minute
-       aim; the 120 trim samples alone take 154 run-minutes.
+       the trim sweeps was tried and dropped (design notes). The trim decks were then found
+       to solve every DC point from scratch under the kit's HSPICE-compatible behaviour; they
+       now go to gmin stepping at once, sweep both comparators in one window, hold the search's
+       noise only while cal is high, stop the ramps once both comparators have tripped and
+       take a smooth clock (design notes), and the active bench stops at 36 us. The four short
+       configurations run beside crossrect. With the bias kick and the comparator's cascodes
+       added in the same change, whose operating points converge worse, the clean-clone run
+       of e50ffe5 took 3549 s (trim 180 run-minutes, reverse 54, active 53, model 47). Not met:
+       about twice the 30 minute aim. After that run the trim decks and the comparator_drift
+       bench got an idle event-driven instance, which makes ngspice start each DC point from
+       the one before (design notes); fewer whole-circuit runs are the next step.
      - CI's printed wall time and slowest runs
 
