@@ -84,9 +84,11 @@ passive: deps rtl layout
 
 # model records over the input and load ranges and many mismatch draws, outside CI, from the
 # parameters of one model bench run at tt (without its whole-circuit run); writes
-# doc/model_records.rst and its plots
+# doc/model_records.rst and its plots; without the circuit the run leaves model_agreement
+# unmeasured, so signoff sim exits 1 and the parameter file is what is checked
 records: deps rtl layout
-	signoff sim signoff/crossrect.toml model --corner tt --at circuit=0
+	signoff sim signoff/crossrect.toml model --corner tt --at circuit=0 || \
+	  test -s build/signoff/crossrect.sim.model/spec/model/tt_circuit_0.0/crossrect_model.params
 	$(PYTHON) tools/model_records.py build/signoff/crossrect.sim.model/spec/model/tt_circuit_0.0/crossrect_model.params
 
 clean:

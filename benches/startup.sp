@@ -1,6 +1,9 @@
 crossrect start-up from an empty output at 2.5 V peak and 20 uA
 .param vpk=2.5 iload=20u amp_ratio=1 tstop=100u
 .include benches/lib/harness.spice
+* At reltol 2e-3 the run at 2.2 V peak (tt) stopped at 11.06 us with a time step too small;
+* at 1e-3 it goes through.
+.option reltol=1e-3
 * steps of 1 ns at most, because longer ones let a gate-drive latch flip within one step
 .tran 1n {tstop} 0 1n
 

@@ -48,7 +48,7 @@ Block diagram
      - at most 30 uA with its DAC
    * - trim_dac (two)
      - 5-bit binary-weighted NMOS current DAC against 16.5 units in the opposite branch
-     - step 0.91 to 1.86 mV over corners and 30 samples a corner (trim bench, extracted)
+     - step 0.97 to 1.85 mV over corners and 30 samples a corner (trim bench, extracted)
    * - gate_drive (two)
      - lead and main gate drivers on the rail, one turn-on per half cycle, minimum on-time,
        transparent while cal
@@ -259,10 +259,10 @@ on-resistance with its body diode, the comparators with their delay, offset and 
 output capacitor and load, and the rail current beyond the load. The model bench
 (tools/model_bench.py) takes every parameter from block simulations at the corner it runs at,
 runs the model and the whole circuit at 3.3 V peak and 1 mA, and prints the model's error on
-the mean rail. In the sign-off run of the table the error was -0.18 % at tt, 0.28 % at ss_cold,
--1.90 % at ss_hot and -1.60 % at ff_hot (that run printed it with its sign; the bench now prints
-its magnitude for the row and the sign beside it). The model runs 60 cycles in about 11 s of
-CPU, against about 10 minutes for the whole circuit.
+the mean rail. In the sign-off run of the table the error was -0.45 % at tt, 0.13 % at ss_cold,
+-2.20 % at ss_hot and -1.86 % at ff_hot (signed, printed beside the magnitude that the row
+holds). The model runs 60 cycles in about 11 s of CPU, against about 10 minutes for the whole
+circuit.
 
 The model's main segment joins later than the circuit's at the hot corners, which is most of
 the error there. Away from 3.3 V peak and 1 mA the model is not checked against transistors,

@@ -533,6 +533,16 @@ trip points within 2 uV. The whole-circuit benches keep their pulse clock: the f
 active run at ss_cold took 20,006 accepted points, 1.25 a nanosecond, so their 1 ns step bound
 and not the clock sets the step there (the smooth clock was not run on them).
 
+Start-up at 2.2 V peak stopped by a time step too small
+-------------------------------------------------------
+
+With the bias kick and the comparator's cascodes in, the start-up bench at 2.2 V peak (tt, the
+stretch row cold_start_2v2) stopped at 11.06 us with a time step too small, naming a node inside
+the clock buffer (clean-clone CI run of e50ffe5). The same deck to 12 us went through at reltol
+1e-3, and with the old bias block at the harness's 2e-3. The kick's switch held still from 5.8
+us on, with nb_cmp at 0.86 V and a bump of 14 mV at 11.05 us, so the kick is not toggling, and
+the failure looks like the integrator's. The start-up bench now runs at reltol 1e-3.
+
 Model bench and real-number model
 ---------------------------------
 

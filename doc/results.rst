@@ -1,4 +1,4 @@
-.. Written by tools/results_table.py from the clean-clone CI run of commit 888337f (2026-12-25); do not edit.
+.. Written by tools/results_table.py from the clean-clone CI run of commit e50ffe5 (2026-12-26); do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -15,63 +15,63 @@
      - extracted core
    * - conversion_ratio
      - at least 0.85
-     - 0.918
-     - 0.9022 (ss_hot)
+     - 0.9136
+     - 0.8976 (ss_hot)
      - extracted core
    * - efficiency
      - at least 72 %
-     - 87.92 %
-     - 86.41 % (ff_hot)
+     - 88.1 %
+     - 86.02 % (ff_hot)
      - extracted core
    * - reverse_charge
      - at most 10 %
-     - 19.77 %
-     - 24.32 % (ss_cold), not met
+     - 18.41 %
+     - 22.19 % (ss_cold), not met
      - extracted core
    * - residual_offset
      - at most 3 mV
-     - 0.881 mV
-     - 9.415 mV (ss_cold sample 21), not met
+     - 1.298 mV
+     - 1.634 mV (ss_cold sample 16)
      - extracted comparator and DAC
    * - untrimmed_offset
      - reported (stretch)
-     - 3.35 mV
-     - 3.505 mV (ff_hot, sigma of 30 samples)
+     - 3.154 mV
+     - 3.327 mV (ff_hot, sigma of 30 samples)
      - extracted comparator and DAC
    * - trim_step
      - at most 2 mV
-     - 1.394 mV
-     - 1.855 mV (ff_hot sample 30)
+     - 1.395 mV
+     - 1.853 mV (ff_hot sample 12)
      - extracted comparator and DAC
    * - trim_reach
      - at least -1, at most 1
-     - 0.8302
-     - -1.115 (ss_cold, 3sigma of 30 samples), not met
+     - 0.8538
+     - -1.178 (ss_cold, 3sigma of 30 samples), not met
      - extracted comparator and DAC
    * - detector_release
      - at least 0 mV
      - 
-     - 212.4 mV (ss_cold)
+     - 200.9 mV (ss_cold)
      - extracted core
    * - rail_current
      - at most 180 uA
-     - 43.53 uA
-     - 43.53 uA (tt)
+     - 47.13 uA
+     - 47.13 uA (tt)
      - extracted core
    * - efficiency_typical
      - at least 85 % (stretch)
-     - 87.92 %
-     - 87.92 % (tt)
+     - 88.1 %
+     - 88.1 % (tt)
      - extracted core
    * - cold_start_2v2
      - at most 100 us (stretch)
-     - 16.01 us
-     - 16.01 us (tt vpk=2.2)
+     - not measured
+     - 
      - extracted core
    * - main_tt
      - at least 0.85
-     - 0.918
-     - 0.918 (tt)
+     - 0.9136
+     - 0.9136 (tt)
      - extracted core
    * - switch_stability
      - at most 0
@@ -80,13 +80,13 @@
      - extracted core
    * - bias_startup
      - at most 20 us
-     - 2.124 us
-     - 2.395 us (ss_cold)
+     - 2.728 us
+     - 3.227 us (ss_cold)
      - schematic
    * - model_agreement
      - at most 3 %
-     - -0.1773 %
-     - 0.284 % (ss_cold)
+     - 0.455 %
+     - 2.201 % (ss_hot)
      - model and extracted core
    * - logic_bench
      - at most 0
@@ -115,28 +115,28 @@
      - routed layout
    * - ratio_2v5
      - at least 0.85
-     - 0.8946
-     - 0.8946 (tt vpk=2.5)
+     - 0.8893
+     - 0.8893 (tt vpk=2.5)
      - extracted core
    * - ratio_5v0
      - at least 0.85
-     - 0.9414
-     - 0.9414 (tt vpk=5.0)
+     - 0.9372
+     - 0.9372 (tt vpk=5.0)
      - extracted core
    * - pin_over_vr
      - at most 300 mV
-     - 151.1 mV
-     - 200.9 mV (ss_hot)
+     - 147.9 mV
+     - 209.3 mV (ss_hot)
      - extracted core
    * - pin_over_vr_light
      - at most 300 mV
-     - 115.7 mV
-     - 157.8 mV (ff_hot)
+     - 110.3 mV
+     - 154.4 mV (ss_hot)
      - extracted core
    * - reverse_charge_light
      - at most 10 % (stretch)
-     - 35.15 %
-     - 42.19 % (ss_cold), not met
+     - 32.2 %
+     - 37.79 % (ss_cold), not met
      - extracted core
    * - raw_stability
      - at most 0
@@ -145,18 +145,18 @@
      - extracted core
    * - residual_active
      - at most 3 mV
-     - 3.124 mV
-     - 9.953 mV (ss_cold sample 21), not met
+     - 1.262 mV
+     - 1.627 mV (ss_cold sample 16)
      - extracted comparator and DAC
    * - trim_noise
      - reported (stretch)
-     - 0.217 mV
-     - 0.5448 mV (ss_hot sample 18)
+     - 0.2382 mV
+     - 0.2637 mV (ss_hot sample 16)
      - extracted comparator and DAC
    * - trim_noise_shift
      - reported (stretch)
-     - 0.4907 mV
-     - 9.685 mV (ss_cold sample 21)
+     - -0.7437 mV
+     - -1.31 mV (ss_hot sample 23)
      - extracted comparator and DAC
    * - switch_resistance
      - at most 22 ohm
@@ -185,18 +185,18 @@
      - schematic
    * - comparator_turn_off
      - at most 4 ns
-     - 16.9 ns
-     - 18.53 ns (ss_cold), not met
+     - 17.04 ns
+     - 18.49 ns (ss_cold), not met
      - extracted comparator and DAC
    * - comparator_current
      - at most 30 uA
-     - 19.28 uA
-     - 26.86 uA (ff_hot)
+     - 20.29 uA
+     - 28.28 uA (ff_hot)
      - extracted comparator and DAC
    * - comparator_big
      - at least 50 mV, at most 200 mV
-     - 88.99 mV
-     - 67 mV (ss_cold)
+     - 90.59 mV
+     - 68.17 mV (ss_cold)
      - extracted comparator and DAC
    * - gate_drive_delay
      - at most 3 ns
@@ -210,13 +210,13 @@
      - schematic and RTL
    * - brownout_passive
      - at most 1 us
-     - 0.9704 us
-     - 0.9704 us (tt)
+     - 0.967 us
+     - 0.967 us (tt)
      - extracted core
    * - brownout_reverse
      - at most 50 mA
-     - 34.39 mA
-     - 34.39 mA (tt)
+     - 34.17 mA
+     - 34.17 mA (tt)
      - extracted core
    * - powerup_early_act
      - at most 0
