@@ -11,21 +11,21 @@
      - active, 3.3 V
    * - ratio
      - 0.865
-     - 0.895
+     - 0.889
      - 0.865
-     - 0.918
+     - 0.914
    * - efficiency (%)
-     - 49.1
-     - 88.3
-     - 48.0
+     - 48.9
      - 87.9
+     - 47.9
+     - 88.1
    * - reverse charge (%)
      - 76.7
-     - 6.9
-     - 79.3
-     - 9.1
+     - 6.7
+     - 79.2
+     - 8.0
    * - mean VR (V)
      - 2.165
-     - 2.237
+     - 2.224
      - 2.860
-     - 3.030
+     - 3.017
