@@ -541,7 +541,8 @@ stretch row cold_start_2v2) stopped at 11.06 us with a time step too small, nami
 the clock buffer (clean-clone CI run of e50ffe5). The same deck to 12 us went through at reltol
 1e-3, and with the old bias block at the harness's 2e-3. The kick's switch held still from 5.8
 us on, with nb_cmp at 0.86 V and a bump of 14 mV at 11.05 us, so the kick is not toggling, and
-the failure looks like the integrator's. The start-up bench now runs at reltol 1e-3.
+the failure looks like the integrator's. The start-up bench now runs at reltol 1e-3, and the
+clean-clone CI run of cefd8cb gave 16.01 us at 2.2 V peak and 14.8 to 16.8 us at 2.5 V peak.
 
 Model bench and real-number model
 ---------------------------------

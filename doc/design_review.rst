@@ -213,6 +213,10 @@ severity, the fix or the reason for none, and the row or run that covers it now.
        of e50ffe5 took 3549 s (trim 180 run-minutes, reverse 54, active 53, model 47). Not met:
        about twice the 30 minute aim. After that run the trim decks and the comparator_drift
        bench got an idle event-driven instance, which makes ngspice start each DC point from
-       the one before (design notes); fewer whole-circuit runs are the next step.
+       the one before (design notes), and the clean-clone run of cefd8cb took 3193 s (341
+       run-minutes in crossrect: trim 110, reverse 61, active 58, model 49, start-up 27). Not
+       met: about 1.8 times the 30 minute aim. The whole-circuit runs at their 1 ns step bound
+       now take most of the time; fewer of them, or a latch that does not need the bound, is
+       the next step.
      - CI's printed wall time and slowest runs
 

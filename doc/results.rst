@@ -1,4 +1,4 @@
-.. Written by tools/results_table.py from the clean-clone CI run of commit e50ffe5 (2026-12-26); do not edit.
+.. Written by tools/results_table.py from the clean-clone CI run of commit cefd8cb (2026-12-26); do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@
      - extracted core
    * - cold_start_2v2
      - at most 100 us (stretch)
-     - not measured
-     - 
+     - 16.01 us
+     - 16.01 us (tt vpk=2.2)
      - extracted core
    * - main_tt
      - at least 0.85
@@ -151,12 +151,12 @@
    * - trim_noise
      - reported (stretch)
      - 0.2382 mV
-     - 0.2637 mV (ss_hot sample 16)
+     - 0.2638 mV (ss_hot sample 16)
      - extracted comparator and DAC
    * - trim_noise_shift
      - reported (stretch)
      - -0.7437 mV
-     - -1.31 mV (ss_hot sample 23)
+     - -1.309 mV (ss_hot sample 23)
      - extracted comparator and DAC
    * - switch_resistance
      - at most 22 ohm

@@ -40,7 +40,7 @@ drawn cells' own configurations (signoff/bridge.toml, comparator.toml, trim_dac.
 LVS and one row on each cell, and signoff/detector.toml holds the detector at the split corners.
 
 <!-- results: written by tools/results_table.py, do not edit -->
-From the clean-clone CI run of commit e50ffe5 (2026-12-26).
+From the clean-clone CI run of commit cefd8cb (2026-12-26).
 
 | row | limit | tt | worst (where) | netlist |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ From the clean-clone CI run of commit e50ffe5 (2026-12-26).
 | detector_release | at least 0 mV |  | 200.9 mV (ss_cold) | extracted core |
 | rail_current | at most 180 uA | 47.13 uA | 47.13 uA (tt) | extracted core |
 | efficiency_typical | at least 85 % (stretch) | 88.1 % | 88.1 % (tt) | extracted core |
-| cold_start_2v2 | at most 100 us (stretch) | not measured |  | extracted core |
+| cold_start_2v2 | at most 100 us (stretch) | 16.01 us | 16.01 us (tt vpk=2.2) | extracted core |
 | main_tt | at least 0.85 | 0.9136 | 0.9136 (tt) | extracted core |
 | switch_stability | at most 0 | 0 | 0 (tt) | extracted core |
 | bias_startup | at most 20 us | 2.728 us | 3.227 us (ss_cold) | schematic |
@@ -72,8 +72,8 @@ From the clean-clone CI run of commit e50ffe5 (2026-12-26).
 | reverse_charge_light | at most 10 % (stretch) | 32.2 % | 37.79 % (ss_cold), not met | extracted core |
 | raw_stability | at most 0 | 0 | 0 (tt) | extracted core |
 | residual_active | at most 3 mV | 1.262 mV | 1.627 mV (ss_cold sample 16) | extracted comparator and DAC |
-| trim_noise | reported (stretch) | 0.2382 mV | 0.2637 mV (ss_hot sample 16) | extracted comparator and DAC |
-| trim_noise_shift | reported (stretch) | -0.7437 mV | -1.31 mV (ss_hot sample 23) | extracted comparator and DAC |
+| trim_noise | reported (stretch) | 0.2382 mV | 0.2638 mV (ss_hot sample 16) | extracted comparator and DAC |
+| trim_noise_shift | reported (stretch) | -0.7437 mV | -1.309 mV (ss_hot sample 23) | extracted comparator and DAC |
 | switch_resistance | at most 22 ohm | 12.17 ohm | 15.99 ohm (ss_hot circuit=0) | model and extracted core |
 | detector_rise | at least 1.58 V, at most 1.82 V | 1.695 V | 1.687 V (ff_hot) | schematic |
 | detector_fall | at least 1.5 V | 1.585 V | 1.585 V (tt) | schematic |
@@ -89,10 +89,6 @@ From the clean-clone CI run of commit e50ffe5 (2026-12-26).
 | powerup_early_act | at most 0 | 0 | 0 (tt) | extracted core |
 | powerup_active | at most 100 us | 36.5 us | 36.5 us (tt) | extracted core |
 <!-- end of results -->
-
-cold_start_2v2 gave no figure in that run: the start-up bench at 2.2 V peak stopped at 11.06 us
-with a time step too small. The bench now runs at reltol 1e-3, and a run of it at tt alone gave
-16.01 us at 2.2 V and 15.01 us at 2.5 V peak (design notes).
 
 Rows not met are listed in signoff/pending with their best figures and reasons, and CI prints
 that list. The datasheet (doc/datasheet.rst) gives the same table with the calibration sequence,
