@@ -524,7 +524,9 @@ The search deck held its noise sources for 50 ns through the whole run, and each
 a breakpoint. The noise now reaches the pins only while cal is high and is held for 125 ns, still
 short against a bit's four clocks, and the ramps that read the trip points end 5 ns after both
 comparators have tripped (or at 20 mV) instead of at 20 mV. The trip points after the search are
-therefore read without noise. For tt sample 1 the run took 4,650 accepted time points instead of
+therefore read without noise. A first version stopped the run at the very time point where the
+second comparator tripped, and at ff_hot sample 1 the measure of the pin at that crossing fell
+outside the run ("out of interval"); the run now stops 50 ns later. For tt sample 1 the run took 4,650 accepted time points instead of
 6,217 and 42.9 s instead of 52.5 s (by hand, sign-off settings); the logic chose the same codes.
 Most of the remaining points sat at the clock's edges, with a median step of 0.38 ns, because
 each corner of the pulse source is a breakpoint. A smooth square of the same period with edges
