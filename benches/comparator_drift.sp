@@ -1,6 +1,8 @@
 comparator trip point against the rail at a fixed trim code
 * The trip point is the pin's excess over vr at which raw rises, with cal low and the code at
-* 16. The calibration and active rails are those of the trim rig (tt, 3.3 V and 5.0 V peaks).
+* 16. The calibration and active rails are those of the trim rig (tt, 3.3 V and 5.0 V peaks),
+* and for a 2.5 V peak at 20 uA the lowest passive rail (1.9 V, ff_hot) and the active rail
+* (2.4 V, tt) of the whole circuit's start-up.
 
 .param vrail=3.3
 .param code=16
@@ -58,20 +60,22 @@ aidle [vccd] [idle] idle_bridge
 
 .control
 setplot const
-let rails = vector(6)
+let rails = vector(8)
 let rails[0] = 1.5
-let rails[1] = 2.85
-let rails[2] = 3.11
-let rails[3] = 4.39
-let rails[4] = 4.79
-let rails[5] = 5.0
-let trips = vector(6)
-let swing = vector(6)
+let rails[1] = 1.9
+let rails[2] = 2.4
+let rails[3] = 2.85
+let rails[4] = 3.11
+let rails[5] = 4.39
+let rails[6] = 4.79
+let rails[7] = 5.0
+let trips = vector(8)
+let swing = vector(8)
 let r = 0
 
 * Sweeps in 2 mV, 0.2 mV and 0.01 mV steps close in on raw's rising edge. Every sweep runs
 * upwards, so a first stage with hysteresis would be read on the same branch each time.
-while r < 6
+while r < 8
   alter vsup dc = const.rails[const.r]
   op
   let half_now = 0.5*v(vr)
@@ -107,22 +111,28 @@ end
 
 setplot const
 let trip_1v5_mv = trips[0]
-let trip_2v85_mv = trips[1]
-let trip_3v11_mv = trips[2]
-let trip_4v39_mv = trips[3]
-let trip_4v79_mv = trips[4]
-let trip_5v0_mv = trips[5]
-let drift_3v3_mv = trips[2] - trips[1]
-let drift_5v0_mv = trips[4] - trips[3]
-let drift_span_mv = trips[5] - trips[0]
-let drift_mv = max(abs(drift_3v3_mv), abs(drift_5v0_mv))
+let trip_1v9_mv = trips[1]
+let trip_2v4_mv = trips[2]
+let trip_2v85_mv = trips[3]
+let trip_3v11_mv = trips[4]
+let trip_4v39_mv = trips[5]
+let trip_4v79_mv = trips[6]
+let trip_5v0_mv = trips[7]
+let drift_2v5_mv = trips[2] - trips[1]
+let drift_3v3_mv = trips[4] - trips[3]
+let drift_5v0_mv = trips[6] - trips[5]
+let drift_span_mv = trips[7] - trips[0]
+let drift_mv = max(abs(drift_2v5_mv), max(abs(drift_3v3_mv), abs(drift_5v0_mv)))
 let swing_1v5 = swing[0]
 echo "trip_1v5_mv = $&trip_1v5_mv"
+echo "trip_1v9_mv = $&trip_1v9_mv"
+echo "trip_2v4_mv = $&trip_2v4_mv"
 echo "trip_2v85_mv = $&trip_2v85_mv"
 echo "trip_3v11_mv = $&trip_3v11_mv"
 echo "trip_4v39_mv = $&trip_4v39_mv"
 echo "trip_4v79_mv = $&trip_4v79_mv"
 echo "trip_5v0_mv = $&trip_5v0_mv"
+echo "drift_2v5_mv = $&drift_2v5_mv"
 echo "drift_3v3_mv = $&drift_3v3_mv"
 echo "drift_5v0_mv = $&drift_5v0_mv"
 echo "drift_span_mv = $&drift_span_mv"

@@ -1,9 +1,10 @@
 trim DAC steps at DC, nb from the bias block's gated leg
 
 * tp is held at the low end of its range during the search (the keeper's level),
-* where the switches have the least headroom. tn is the reference diode's voltage.
+* where the switches have the least headroom. tn is the low end of the level at which the
+* comparator's reference cascode holds it.
 .param vtp=0.6
-.param vtn=2.1
+.param vtn=0.25
 .param vrail=3.3
 
 * rails and the gated leg, enabled

@@ -160,6 +160,14 @@ A reset by por or EN keeps the codes, and the next release runs a whole search a
 empty output at 2.5 V peak and 20 uA the detector releases after about 3.5 us, and ACTIVE rises
 15 to 17 us after the input starts (startup bench, every corner, extracted core).
 
+The codes are found at each release of reset and then held. Nothing refreshes them while active
+mode runs, so the residual figures hold at the temperature of the search. The untrimmed offset
+and the DAC's step both move with temperature, the step from 0.73 to 1.43 mV a code between
+-40 and 125 C (tt, 2.85 V rail, schematic comparator with the drawn DAC), and a code found cold
+and used hot leaves more than 3 mV once the search has moved it five codes or more from 10000
+(failing). Taking EN low and high again runs a new search, which an integrator can do after a
+large change of temperature.
+
 Performance
 -----------
 
@@ -172,6 +180,20 @@ high); ff_hot (1.98 V, 125 C, low). The trim rows hold over 30 fixed-seed mismat
 corner.
 
 .. include:: results.rst
+
+The search behind residual_offset runs on the passive rail of a 3.3 V peak (2.85 V), and
+residual_active reads the codes found there and on the passive rail of a 5.0 V peak (4.39 V)
+at the active rails of those inputs (3.11 and 4.79 V). residual_start runs the search on the
+passive rail of a 2.5 V peak start at 20 uA, which droops by up to 180 mV over the search and
+swings by 80 to 260 mV within each half cycle as the whole circuit's does, and reads it at
+that input's active rail (2.415 V). residual_start_circuit reads the codes that the whole
+circuit's own search ends on from an empty output at 2.5 V peak and 20 uA, at the same rail
+and without mismatch.
+
+The pin_over_vr and pin_over_vr_light rows hold the excess of a pin over VR that lasts 5 ns
+while that pin's lead gate is off, so that the switch's body diode carries the current. They
+are not the drop across a conducting switch, which is larger while the lead segment conducts
+alone, just before the main segment joins.
 
 Passive and active mode
 -----------------------

@@ -1,64 +1,77 @@
 # comparator: matched rows of units from the kit's generators, logic beside them, channels above and below
 
 # devices: type, total width, length, fingers of each placed unit, drain, gate, source
+# xread and xpull must stay in one finger each. Split in two, their narrower fingers move the
+# trip point by about 4 mV from the schematic's.
 set devices {
-    xs_pin    pfet 4    0.5 1  s_pin cal  pin
-    xs_cal    pfet 4    0.5 1  s_pin calb vr
-    xs_ref    pfet 4    0.5 1  s_ref vss  vr
-    xm_ref    pfet 24   3   1  tn    tn   s_ref
-    xm_pin    pfet 24   3   1  yp    tn   s_pin
-    xc_pin    pfet 8    0.5 1  tp    vc   yp
-    xb1       pfet 6    3   1  b1    b1   vra
-    xb2       pfet 2    0.5 1  vc    vc   b1
-    xkb       nfet 6    2   1  vc    nb   vss
-    xk_ref    nfet 25   2.5 1  kr    nb   vss
-    xck_ref   nfet 6    1   1  tn    kb   kr
-    xk_pin    nfet 20   2.5 1  tp    nb   vss
-    xkp       pfet 1    4   1  kb    tn   vra
-    xkd1      nfet 2    1   1  kb    kb   kc
-    xkd2      nfet 2    1   1  kc    kc   vss
-    xkeep     nfet 0.5  1.5 1  vra   kb   tp
-    xclamp    nfet 1    1   1  tp    tp   vss
-    xread     nfet 4    1   1  d2    tp   vss
-    xpull     pfet 3    1   1  d2    tn   vra
-    xi1_p     pfet 0.42 2   1  x1    d2   vra
-    xi1_n     nfet 1    0.5 1  x1    d2   vss
-    xi2_p     pfet 2    0.5 1  x2    x1   vra
-    xi2_n     nfet 0.84 0.5 1  x2    x1   vss
-    xi3_p     pfet 3    0.5 1  raw   x2   vra
-    xi3_n     nfet 3    0.5 1  raw   x2   vss
-    xbig_read nfet 0.42 8   1  d3    tp   vss
-    xbig_pull pfet 0.42 2   1  d3    tn   vra
-    xbig_p    pfet 1.5  0.5 1  big   d3   vra
-    xbig_n    nfet 0.75 0.5 1  big   d3   vss
+    xs_pin    pfet 4    0.5 1  s_pin  cal  pin
+    xs_cal    pfet 4    0.5 1  s_pin  calb vr
+    xs_ref    pfet 4    0.5 1  s_ref  vss  vr
+    xs_pull   pfet 3.7  0.5 1  s_pull vss  vr
+    xm_ref    pfet 24   3   1  yr     tg   s_ref
+    xm_pin    pfet 24   3   1  yp     tg   s_pin
+    xc_tg     pfet 8    10  4  vr     tg   vr
+    xc_ref    pfet 8    0.5 1  tg     vc   yr
+    xc_pin    pfet 8    0.5 1  tp     vc   yp
+    xb1       pfet 6    3   3  b1     b1   vra
+    xb2       pfet 8    0.5 4  vc     vc   b1
+    xkb       nfet 2    2   1  vc     nb   vss
+    xk_ref    nfet 25   2.5 1  tn     nb   vss
+    xck_ref   nfet 2.5  1   1  tg     kb2  tn
+    xkp2      pfet 1    4   1  kb2    tg   vra
+    xkp3      pfet 0.42 16  1  kb2    b1   vra
+    xkd3      nfet 0.42 16  1  kb2    kb2  vss
+    xk_pin    nfet 20   2.5 1  tp     nb   vss
+    xkp       pfet 1    4   1  kb     tg   vra
+    xkd1      nfet 2    1   1  kb     kb   kc
+    xkd2      nfet 2    1   1  kc     kc   vss
+    xkeep     nfet 0.5  1.5 1  vra    kb   tp
+    xclamp    nfet 1    1   1  tp     tp   vss
+    xread     nfet 4    1   1  d2     tp   vss
+    xpull     pfet 3.6  1   1  d2     tg   s_pull
+    xi1_p     pfet 0.42 2   1  x1     d2   vra
+    xi1_n     nfet 1    0.5 1  x1     d2   vss
+    xi2_p     pfet 2    0.5 1  x2     x1   vra
+    xi2_n     nfet 0.84 0.5 1  x2     x1   vss
+    xi3_p     pfet 3    0.5 2  raw    x2   vra
+    xi3_n     nfet 3    0.5 2  raw    x2   vss
+    xbig_read nfet 0.42 8   1  d3     tp   vss
+    xbig_pull pfet 0.42 2   1  d3     tg   vra
+    xbig_p    pfet 1.5  0.5 1  big    d3   vra
+    xbig_n    nfet 0.75 0.5 1  big    d3   vss
 }
 
 # rows, bottom up: logic left of the spine, matched units right of it
 # A device's width is shared evenly by its units. The matched groups are mirrored about
-# their middle, and d is a dummy of the nearest device on its right (at a row's end, on its
-# left), tied off to the rail of its well. The switch row sits at the top, farthest from
-# the NMOS, because pin swings below vss.
+# their middle, and d is a dummy of the device on its right, or of the one on its left at a
+# row's end or before another dummy, tied off to the rail of its well. The switch row sits
+# at the top, farthest from the NMOS, because pin swings below vss. The decision stage ends
+# both logic rows next to the spine, one part above the other, to keep d2 and x1 short.
+# xck_ref opens the right side of the sinks, so that tn stays on that side and kb2 rises in
+# the spine rather than beside d2.
 set rows {
-    sinks    {xkb xkd2 xkd1 xbig_n xi3_n xbig_read xi2_n xi1_n xread xclamp xkeep xck_ref}
-             {d xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref d}
-    pair     {xb1 xb2 xbig_p xi3_p xbig_pull xi2_p xkp xi1_p xpull xc_pin}
-             {d xm_ref xm_pin xm_pin xm_ref d}
-    switches {}
-             {d xs_pin xs_cal xs_ref xs_ref xs_cal xs_pin d}
+    sinks    {xkd3 xkb xkd2 xkd1 xbig_n xi3_n xbig_read xkeep xclamp xi2_n xi1_n xread}
+             {xck_ref d xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref d}
+    pair     {xb1 xb2 xkp2 xkp xbig_p xi3_p xbig_pull xi2_p xi1_p xpull}
+             {d xc_pin xc_ref d d xm_ref xm_pin xm_pin xm_ref d}
+    switches {xkp3 xc_tg}
+             {d xs_pin xs_cal xs_ref xs_pull xs_pull xs_ref xs_cal xs_pin d}
 }
 
 # Every net with tracks in more than one channel gets a metal 3 column. A net of both sides,
 # the rails among them, rises in the spine between the sides, a net of one side next to its
 # rightmost contact, and a port of the right side at the right edge. Channels and the spine
-# keep this order, so that the rails lie between tp and tn.
+# keep this order. It puts d2 and x1 next to the units, and in the spine it keeps tp between
+# the rails and tg between vra and vr, away from vss.
 set ports {pin vr vra vss nb cal calb tp tn raw big}
-set net_order {tp vss vra tn yp kr d2 x1 kb kc x2 d3 raw big vc b1 s_pin s_ref nb cal calb pin vr}
+set net_order {d2 x1 vss tp vra tg vr tn yp yr kb kb2 kc x2 d3 raw big vc b1 s_pin s_ref s_pull nb cal calb pin}
 set rail(pfet) vra
 set rail(nfet) vss
 
-# The turn-off delay is mostly d2's charge from the 4 uA pull, then x1's. These get an empty
-# track or column beside them, except where a rail is already their neighbour.
-set quiet {d2 x1}
+# The turn-off delay is mostly the charge of d2 from the pull, then that of x1 and tp. These
+# nets get an empty track level or column beside them wherever another net runs along them,
+# a rail included.
+set quiet {d2 x1 tp}
 
 # spacing, um
 # Logic units of unequal width stand far enough apart that their thick-oxide markers do
@@ -169,6 +182,12 @@ proc unit {name type w l nf} {
         gate_y [expr {([um $gy1] + [um $gy2]) / 2.0}]]
 }
 
+# A unit of several fingers takes its gate track at the finger nearest the spine, so that
+# the track does not run along the unit's own gate strap.
+proc gate_x {geometry side} {
+    return [lindex [dict get $geometry fingers] [expr {$side eq "left" ? "end" : 0}]]
+}
+
 proc by_order {order nets} {
     lsort -command [list apply {{order a b} {
         expr {[lsearch $order $a] - [lsearch $order $b]}}} $order] $nets
@@ -198,7 +217,10 @@ foreach {row left right} $rows {
         foreach token $tokens {
             if {$token eq "d"} {
                 set model [lsearch -inline -not -exact [lrange $tokens $k end] d]
-                if {$model eq ""} {set model [lsearch -inline -not -exact [lreverse $tokens] d]}
+                set before [lsearch -inline -not -exact [lreverse [lrange $tokens 0 $k]] d]
+                if {$model eq "" || ([lindex $tokens $k+1] eq "d" && $before ne "")} {
+                    set model $before
+                }
                 set type [dict get $kind($model) type]
                 lappend places [dict create geometry [dict get $kind($model) geometry] \
                     terminals [list $rail($type) $rail($type) $rail($type)]]
@@ -262,7 +284,7 @@ proc place_side {row side start} {
             set rightmost($net) [expr {max([info exists rightmost($net)] ? $rightmost($net) : -1e9, $x0 + $cx)}]
             incr k
         }
-        set xg [expr {$x0 + [lindex [dict get $geometry fingers] 0]}]
+        set xg [expr {$x0 + [gate_x $geometry $side]}]
         set rightmost($gate) [expr {max([info exists rightmost($gate)] ? $rightmost($gate) : -1e9, $xg)}]
         set x [expr {$x + $x2 - $x1 + $unit_gap($side)}]
     }
@@ -270,16 +292,32 @@ proc place_side {row side start} {
     return [expr {$x - $unit_gap($side)}]
 }
 
-# track offsets in a channel, from the units outwards
-proc offsets {nets} {
-    global track_pitch
+# Track offsets in a channel, from the units outwards. Each net takes the innermost level
+# on which its span keeps clear of the tracks already there, and a quiet net keeps the
+# levels on either side clear as well where the spans overlap.
+proc offsets {side channel_name nets} {
+    global ends quiet track_pitch track_width
+    set space [expr {$track_pitch - $track_width}]
+    set placed {}
     set offsets {}
-    set y 0
-    set previous ""
     foreach net $nets {
-        if {$previous ne ""} {set y [expr {$y + [spacing $previous $net $track_pitch]}]}
-        lappend offsets $y
-        set previous $net
+        lassign [dict get $ends $side.$channel_name.$net] x1 x2
+        set level -1
+        set clear 0
+        while {!$clear} {
+            incr level
+            set clear 1
+            foreach item $placed {
+                lassign $item other o1 o2 other_net
+                set reach [expr {$net in $quiet || $other_net in $quiet}]
+                if {abs($other - $level) <= $reach && $o1 < $x2 + $space && $x1 < $o2 + $space} {
+                    set clear 0
+                    break
+                }
+            }
+        }
+        lappend placed [list $level $x1 $x2 $net]
+        lappend offsets [expr {$level * $track_pitch}]
     }
     return $offsets
 }
@@ -304,10 +342,8 @@ proc columns {nets start} {
 
 # pitch between two neighbouring tracks or columns
 proc spacing {previous net pitch} {
-    global quiet rail
-    set rails [list $rail(pfet) $rail(nfet)]
-    if {$previous eq "" || $previous in $rails || $net in $rails} {return $pitch}
-    if {$previous in $quiet || $net in $quiet} {return [expr {2 * $pitch}]}
+    global quiet
+    if {$previous ne "" && ($previous in $quiet || $net in $quiet)} {return [expr {2 * $pitch}]}
     return $pitch
 }
 
@@ -334,7 +370,11 @@ foreach {row left right} $rows {
     place_side $row left $start
     set leftmost [expr {min($leftmost, $start)}]
 }
-set x [expr {max([columns $left_nets -1e6] + $column_pitch - $column_width, $column_offset)}]
+columns $left_nets -1e6
+set x $column_offset
+foreach net $left_nets {
+    set x [expr {max($x, [lindex $column_x($net) 0] + [spacing $net [lindex $spine_nets 0] $column_pitch])}]
+}
 foreach net $spine_nets {
     set column_x($net) [list $x [expr {$x + $column_width}]]
     set x [expr {$x + $spine_pitch}]
@@ -396,7 +436,7 @@ foreach {row left right} $rows {
                 dict lappend users $side.c.$net [expr {$x0 + $cx}]
                 incr k
             }
-            dict lappend users $side.g.$gate [expr {$x0 + [lindex [dict get $geometry fingers] 0]}]
+            dict lappend users $side.g.$gate [expr {$x0 + [gate_x $geometry $side]}]
             set diff_y [dict get $geometry diff_y]
             set below [expr {max($below, $diff_y - [dict get $geometry gate_y] + 0.2)}]
             set above [expr {max($above, [lindex [dict get $geometry extent] 3] - $diff_y)}]
@@ -431,11 +471,11 @@ foreach {row left right} $rows {
             set moved(g) [expr {$side eq "right" ? $shift(g) : 0}]
             set moved(c) [expr {$side eq "right" ? $shift(c) : 0}]
             set y [expr {-$below - $device_clearance - $track_width - $moved(g)}]
-            foreach net $gate_nets offset [offsets $gate_nets] {
+            foreach net $gate_nets offset [offsets $side g $gate_nets] {
                 set track($side.g.$net) [list [expr {$y - $offset}] [expr {$y - $offset + $track_width}]]
             }
             set y [expr {$above + $device_clearance + $moved(c)}]
-            foreach net $contact_nets offset [offsets $contact_nets] {
+            foreach net $contact_nets offset [offsets $side c $contact_nets] {
                 set track($side.c.$net) [list [expr {$y + $offset}] [expr {$y + $offset + $track_width}]]
             }
         }
@@ -497,9 +537,10 @@ foreach {row left right} $rows {
 
             set fingers [dict get $geometry fingers]
             set gy [expr {$y0 + [dict get $geometry gate_y]}]
-            set xg [expr {$x0 + [lindex $fingers 0]}]
+            set xg [expr {$x0 + [gate_x $geometry $side]}]
             if {[llength $fingers] > 1} {
-                rect m1 $xg [expr {$gy - 0.115}] [expr {$x0 + [lindex $fingers end]}] [expr {$gy + 0.115}]
+                rect m1 [expr {$x0 + [lindex $fingers 0]}] [expr {$gy - 0.115}] \
+                    [expr {$x0 + [lindex $fingers end]}] [expr {$gy + 0.115}]
             }
             lassign $track($side.g.$gate) t1 t2
             rect m1 [expr {$xg - 0.115}] $t1 [expr {$xg + 0.115}] $gy

@@ -10,30 +10,41 @@ xs_cal s_pin calb vr vra sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 xs_ref s_ref vss vr vra sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs_pin
 
 * common-gate pair
-xm_ref tn tn s_ref vra sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 72 um2 for under 1 mV sigma, long for a trip that moves little with the rail
-xm_pin yp tn s_pin vra sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xm_ref
+xm_ref yr tg s_ref vra sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 72 um2 for under 1 mV sigma, long for a trip that moves little with the rail
+xm_pin yp tg s_pin vra sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xm_ref
+xc_tg vr tg vr vra sky130_fd_pr__pfet_g5v0d10v5 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 200 fF to the rail holds tg against the pin's pull through xm_pin at turn-off
 
-* pin-side cascode and its gate
-* The cascode holds yp near tn, so both devices of the pair see the same VSD and the trip
-* point stays put as the rail moves. Below about 2.4 V of rail (2.7 V at ss_cold) vc sits at
-* ground and the cascode is a closed switch, so the pair works there as it did without it.
+* cascodes, one on each side
+* Both drains of the pair sit under the same cascode gate vc, so the two devices see the
+* same VSD at any rail and the reference diode closes through xc_ref. Above about 2.3 V
+* (2.5 V at ss_cold) vc follows the rail and holds yr and yp a little above tg. Below that
+* vc sits at ground, both cascodes still saturate, and yr and yp stay equal at one VSG of
+* the cascode, so the trip point holds down to the passive rail of a 2.5 V peak.
 xc_pin tp vc yp vra sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow, less junction on tp than the pin device's drain had
-xb1 b1 b1 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a quarter of xm_ref at a quarter of its current, so b1 sits at tn
-xb2 vc vc b1 vra sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of xc_pin at a quarter of its current, so yp sits at b1
-xkb vc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 uA from the 1 uA unit
+xc_ref tg vc yr vra sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xc_pin
+xb1 b1 b1 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a third of the pair's density, so yr clears tg by about 170 mV
+xb2 vc vc b1 vra sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a twelfth of the cascodes' density
+xkb vc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA from the 1 uA unit
 
-* sinks, the trim adds to them on the pin drain (tp) and the reference gate (tn)
-* The reference sink sits under a cascode from the keeper's diode stack (kb), which holds kr a
-* little below tp. Its drain would otherwise follow the rail through tn.
-xk_ref kr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 5 uA, the pin side's 4 uA plus the diode's share, sets the trip at code 16 near 0 at tt
-xck_ref tn kb kr vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, kr stays near 0.75 V at tt
+* sinks, the trim adds to them on the pin drain (tp) and under the reference cascode (tn)
+* The reference sink and the DAC's fixed units sit under an NMOS cascode (xck_ref), which
+* holds their drains near 0.3 V whatever the rail, so tg carries none of their capacitance.
+* That capacitance would have to follow the rail, and on the passive rail's ripple it once
+* read as more than 1 mV of offset during the search. The cascode's gate kb2 follows the
+* reference branch through xkp2. Nothing but the cascode pulls tg down, so that loop would
+* stay off when the bias turns on, and xkp3 starts it from the cascode stack's b1.
+xk_ref tn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 5 uA, the pin side's 4 uA plus the diode's share
+xck_ref tg kb2 tn vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ narrow, so its VGS at 7 uA leaves tn near 0.3 V
+xkp2 kb2 tg vra vra sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.2 uA from the reference branch
+xkp3 kb2 b1 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 5 nA, enough to start the loop within 2 us
+xkd3 kb2 kb2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, one VGS about 0.3 V above xck_ref's
 xk_pin tp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA from the 1 uA unit, 50 um2
 
 * keeper
 * While the pin is below vr the sink would pull tp to ground, where its channel adds about
 * 70 fF and turn-on waits tens of ns to charge it. A follower from two diodes holds tp
 * near 0.5 V instead, below the read device's threshold.
-xkp kb tn vra vra sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.5 uA from the reference branch
+xkp kb tg vra vra sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.5 uA from the reference branch
 xkd1 kb kb kc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two Vgs
 xkd2 kc kc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two Vgs
 xkeep vra kb tp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one Vgs at the sink current
@@ -42,10 +53,12 @@ xkeep vra kb tp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1.5 ad=0.145 as=0.145 p
 * The pin branch's excess current goes into a small diode, so tp swings a few hundred mV
 * and recovers quickly. A four times wider copy reads the diode current against a mirror of
 * the reference branch. The diode carries about 1 uA at the trip, so the reference sink is
-* larger than the pin-side one by as much.
+* larger than the pin-side one by as much. The pull sits behind a switch of the pair's
+* switches' density, so it sees their drop, which grows below a 2.5 V rail.
 xclamp tp tp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1, the length of the read device so that their ratio holds over corners
 xread d2 tp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 4, trips at a quarter of the pull current in the diode
-xpull d2 tn vra vra sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 4 uA, small drain
+xpull d2 tg s_pull vra sky130_fd_pr__pfet_g5v0d10v5 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ about 4.5 uA, small drain
+xs_pull s_pull vss vr vra sky130_fd_pr__pfet_g5v0d10v5 w=3.7 l=0.5 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ xs_ref's density at the pull's current
 
 * output, raw high while the pin is above vr
 * The first inverter has a weak pull-up, so its threshold sits near 0.9 V and d2 only has to
@@ -59,7 +72,7 @@ xi3_n raw x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6
 
 * big: the diode current far above the trip point
 xbig_read d3 tp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fiftieth of the diode, so big rises near 100 mV
-xbig_pull d3 tn vra vra sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the big threshold
+xbig_pull d3 tg vra vra sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the big threshold
 xbig_p big d3 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the main latch
 xbig_n big d3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ drives the main latch
 

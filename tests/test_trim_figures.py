@@ -21,8 +21,13 @@ def search(trip_a, trip_b, code_a=16, code_b=16, active_a=0.2, active_b=-0.2):
 QUIET = {"quiet_code_a": 16, "quiet_code_b": 16}
 
 
-def figures(trips_a, trips_b, found, quiet=QUIET, active_5v0=(0.1, -0.1), noise_mv=0.2):
-    return trim_figures.figures(trips_a, trips_b, found, quiet, active_5v0, noise_mv)
+def start(trip_a=0.3, trip_b=-0.4, code_a=15, code_b=17):
+    return {"start_code_a": code_a, "start_code_b": code_b, "start_trip_a_mv": trip_a, "start_trip_b_mv": trip_b}
+
+
+def figures(trips_a, trips_b, found, quiet=QUIET, active_5v0=(0.1, -0.1), noise_mv=0.2, started=None):
+    started = start() if started is None else started
+    return trim_figures.figures(trips_a, trips_b, found, quiet, active_5v0, noise_mv, started)
 
 
 def test_untrimmed_and_step():
@@ -142,6 +147,40 @@ def test_noise_shift_is_the_code_choice_seen_on_the_quiet_sweep(codes_a, codes_b
 def test_code_out_of_range_fails():
     with pytest.raises(trim_figures.FigureError):
         figures(line(0.0, 1.5), line(0.0, 1.5), search(0.1, 0.1, code_a=32))
+
+
+def test_start_code_out_of_range_fails():
+    with pytest.raises(trim_figures.FigureError):
+        figures(line(0.0, 1.5), line(0.0, 1.5), search(0.1, 0.1), started=start(code_b=-1))
+
+
+@pytest.mark.parametrize("trip_a,trip_b,expected", [(0.3, -3.4, 3.4), (-3.4, 0.3, 3.4), (2.1, 1.2, 2.1)])
+def test_start_residual_takes_the_worse_comparator(trip_a, trip_b, expected):
+    result = figures(line(0.0, 1.5), line(0.0, 1.5), search(0.1, 0.1), started=start(trip_a, trip_b))
+    assert result["residual_start_mv"] == pytest.approx(expected)
+    assert result["residual_mv"] == pytest.approx(0.1)
+    assert (result["start_code_a"], result["start_code_b"]) == (15, 17)
+
+
+def test_start_log_needs_every_value():
+    log = "start_code_a = 12\nstart_code_b = 13\nstart_trip_a_mv = -0.4\n"
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.start_results(log)
+    values = trim_bench.start_results(log + "start_trip_b_mv = 2.5\n")
+    assert values["start_trip_b_mv"] == pytest.approx(2.5)
+    assert values["start_code_a"] == 12
+
+
+def test_start_log_with_an_empty_trip_fails():
+    # a failed measure prints nothing after the equals sign
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.start_results("start_code_a = 12\nstart_code_b = 13\nstart_trip_a_mv = \nstart_trip_b_mv = 0.1\n")
+
+
+def test_start_rails_of_an_unknown_corner_fail():
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.start_rails("warm")
+    assert trim_bench.start_rails("tt")["active_rail"] > trim_bench.start_rails("tt")["start_rail"]
 
 
 def active_log(with_active=True, active_mv=0.8):

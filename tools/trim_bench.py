@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""Trim bench: input noise, trip points at every code, then a search by the calibration logic, on one sample.
+"""Trim bench: input noise, trip points at every code, then searches by the calibration logic, on one sample.
 
 The noise deck finds the comparator's input-referred noise by .noise at its trip point. The
 code and search decks hold the same transistors in the same order (benches/lib/trim_rig.spice,
-then the logic's kit buffers), so one seed gives both the same mismatch, and the noise deck
-places its comparator and DAC first, so that they are comparator a's. The first sweeps each
-code with the bench setting the DAC and applies the search's rule at DC; the second lets
-cal_ctrl search with that noise at the comparator inputs, then ramps the pins slowly through the
-rail to find the trip point that the search left, at the calibration rail and at the active one.
+then the logic's kit buffers), so one seed gives them all the same mismatch, and the noise deck
+places its comparator and DAC first, so that they are comparator a's. The code deck sweeps each
+code with the bench setting the DAC and applies the search's rule at DC. The search deck lets
+cal_ctrl search with that noise at the comparator inputs on the calibration rail of a 3.3 V
+peak, then ramps the pins slowly through the rail to find the trip point that the search left,
+at the calibration rail and at the active one. The start deck does the same on the passive
+rail of a 2.5 V peak start, with its droop and ripple, and reads the trip at that input's
+active rail.
 """
 
 import os
@@ -20,6 +23,19 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import trim_figures  # noqa: E402
 
 CODES = 32
+
+# The whole circuit's passive rail during the search at a 2.5 V peak and 20 uA from an empty
+# output (start-up deck, extracted core, one run at each corner): its mean over the first and
+# the last half cycle of the search, and the largest swing within a half cycle, which falls
+# by as much within about 100 ns. The active rail is the settled one at tt (the same deck run
+# on to 45 us), 2.415 V. The ripple values are rounded up.
+START_RAILS = {
+    "tt": {"start_rail": 2.29, "end_rail": 2.11, "ripple": 0.11},
+    "ss_cold": {"start_rail": 2.46, "end_rail": 2.33, "ripple": 0.26},
+    "ss_hot": {"start_rail": 2.18, "end_rail": 2.14, "ripple": 0.08},
+    "ff_hot": {"start_rail": 2.10, "end_rail": 2.11, "ripple": 0.16},
+}
+START_ACTIVE_RAIL = 2.415
 
 
 class BenchError(Exception):
@@ -97,6 +113,17 @@ def search_results(log):
     return printed(log, needed, "search")
 
 
+def start_results(log):
+    needed = ["start_code_a", "start_code_b", "start_trip_a_mv", "start_trip_b_mv"]
+    return printed(log, needed, "start")
+
+
+def start_rails(corner):
+    if corner not in START_RAILS:
+        raise BenchError(f"no passive rail of a 2.5 V start is known for corner {corner}")
+    return dict(START_RAILS[corner], active_rail=START_ACTIVE_RAIL)
+
+
 def quiet_code(trips):
     """The search's rule at DC on the swept trip points: a trial bit stays while the pins at
     the rail lie above its trip point, so that raw reads 1."""
@@ -130,7 +157,10 @@ def main():
         active_5v0 = active_results(codes_log)
         search_log = run_deck("trim_search", "benches/trim_search.sp", {"noise_sigma": noise * 1e-3})
         search = search_results(search_log)
-        figures = trim_figures.figures(trips_a, trips_b, search, quiet, active_5v0, noise)
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        start_params = dict(start_rails(corner), noise_sigma=noise * 1e-3)
+        start = start_results(run_deck("trim_start", "benches/trim_start.sp", start_params))
+        figures = trim_figures.figures(trips_a, trips_b, search, quiet, active_5v0, noise, start)
     except (BenchError, trim_figures.FigureError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

@@ -40,17 +40,19 @@ def noise_shift(trips, searched, quiet):
     return abs(trips[searched]) - abs(trips[quiet])
 
 
-def figures(trips_a, trips_b, search, quiet, active_5v0, noise_mv):
+def figures(trips_a, trips_b, search, quiet, active_5v0, noise_mv, start):
     """Figures of one sample.
 
-    quiet holds the codes that the search's rule gives at DC without noise, and active_5v0 the
-    trip points (mV) at the active rail of a 5.0 V peak with the codes of its calibration rail.
+    quiet holds the codes that the search's rule gives at DC without noise, active_5v0 the
+    trip points (mV) at the active rail of a 5.0 V peak with the codes of its calibration rail,
+    and start the codes and active-rail trip points of the search on a 2.5 V start's rail.
     """
     if len(trips_a) != 32 or len(trips_b) != 32:
         raise FigureError("a trip point per code is needed")
     code_a, code_b = int(search["search_code_a"]), int(search["search_code_b"])
     quiet_a, quiet_b = int(quiet["quiet_code_a"]), int(quiet["quiet_code_b"])
-    for code in (code_a, code_b, quiet_a, quiet_b):
+    start_a, start_b = int(start["start_code_a"]), int(start["start_code_b"])
+    for code in (code_a, code_b, quiet_a, quiet_b, start_a, start_b):
         if not 0 <= code < 32:
             raise FigureError(f"code {code} is out of range")
     active_3v3 = max(abs(search["search_active_trip_a_mv"]), abs(search["search_active_trip_b_mv"]))
@@ -67,11 +69,14 @@ def figures(trips_a, trips_b, search, quiet, active_5v0, noise_mv):
         "residual_active_mv": max(active_3v3, active_5v0_worst),
         "residual_active_3v3_mv": active_3v3,
         "residual_active_5v0_mv": active_5v0_worst,
+        "residual_start_mv": max(abs(start["start_trip_a_mv"]), abs(start["start_trip_b_mv"])),
         "noise_mv": noise_mv,
         "noise_shift_mv": max(noise_shift(trips_a, code_a, quiet_a), noise_shift(trips_b, code_b, quiet_b)),
         "code_a": code_a,
         "code_b": code_b,
         "quiet_code_a": quiet_a,
         "quiet_code_b": quiet_b,
+        "start_code_a": start_a,
+        "start_code_b": start_b,
         "t_active_us": search["search_t_active_us"],
     }

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Start-up bench: the whole circuit from an empty output into active mode, then the trip points that its search left.
+
+The start-up deck runs the whole circuit until active mode is entered and prints the codes
+that the logic's search ended on. The trip deck then holds the same comparators and DACs at
+those codes at DC, on the active rail of a 2.5 V peak at 20 uA, and finds each comparator's
+trip point there. The corner and the mismatch are those of the start-up run, so the trip
+points are the residual offset that the whole circuit's own search leaves in active mode.
+"""
+
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from trim_bench import START_ACTIVE_RAIL, BenchError, printed, run_deck  # noqa: E402
+
+CODES = 32
+# a trip point beyond the trip deck's coarse sweep is no crossing at all
+TRIP_LIMIT_MV = 40
+
+
+def codes_of(values):
+    codes = []
+    for name in ("code_a", "code_b"):
+        code = values[name]
+        if code != int(code) or not 0 <= code < CODES:
+            raise BenchError(f"{name} = {code} is no trim code")
+        codes.append(int(code))
+    return codes
+
+
+def residual(trips):
+    for name, value in trips.items():
+        if abs(value) >= TRIP_LIMIT_MV:
+            raise BenchError(f"{name} = {value} mV: no trip point found")
+    return max(abs(trips["trip_a_mv"]), abs(trips["trip_b_mv"]))
+
+
+def main():
+    # a row's `at` reaches a command bench as SIGNOFF_<NAME>
+    params = {}
+    if os.environ.get("SIGNOFF_VPK"):
+        params["vpk"] = float(os.environ["SIGNOFF_VPK"])
+    try:
+        started = printed(run_deck("startup", "benches/startup.sp", params),
+                          ["t_active_us", "code_a", "code_b"], "start-up")
+        code_a, code_b = codes_of(started)
+        trips = printed(run_deck("start_trip", "benches/start_trip.sp",
+                                 {"code_a": code_a, "code_b": code_b, "vrail": START_ACTIVE_RAIL}),
+                        ["trip_a_mv", "trip_b_mv"], "trip")
+        figures = {"t_active_us": started["t_active_us"], "code_a": code_a, "code_b": code_b,
+                   "trip_a_mv": trips["trip_a_mv"], "trip_b_mv": trips["trip_b_mv"],
+                   "residual_mv": residual(trips)}
+    except (BenchError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"startup_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -90,6 +90,18 @@ From the clean-clone CI run of commit cefd8cb (2026-12-26).
 | powerup_active | at most 100 us | 36.5 us | 36.5 us (tt) | extracted core |
 <!-- end of results -->
 
+The residual rows name the input whose rails the search and the read-out run on. The search
+behind residual_offset runs on the passive rail of a 3.3 V peak (2.85 V), and residual_active
+reads the codes found there and on the passive rail of a 5.0 V peak (4.39 V) at the active
+rails of those inputs (3.11 and 4.79 V). residual_start runs the search on the passive rail of
+a 2.5 V peak start at 20 uA, with the whole circuit's droop and ripple over the search, and
+reads it at that input's active rail (2.415 V). residual_start_circuit reads the codes that
+the whole circuit's own search ends on from an empty output at 2.5 V peak and 20 uA, at the
+same rail and without mismatch. The pin_over_vr rows hold the excess of a pin over VR that
+lasts 5 ns while that pin's lead gate is off, when the switch's body diode carries the
+current. They are not the drop across a conducting switch, which is larger while the lead
+segment conducts alone, just before the main segment joins.
+
 Rows not met are listed in signoff/pending with their best figures and reasons, and CI prints
 that list. The datasheet (doc/datasheet.rst) gives the same table with the calibration sequence,
 the curves and the drawn cells.
