@@ -1,4 +1,4 @@
-crossrect trim search by the calibration logic on the passive rail of a 2.5 V peak start, then each comparator's trip point at that input's active rail
+crossrect trim search by the calibration logic on the passive rail of a 2.5 V peak start
 * Body of a deck that tools/trim_bench.py completes with the models and cells.
 .include benches/lib/trim_rig.spice
 .include spice/cosim/cal_ctrl_cosim.spice
@@ -9,17 +9,15 @@ Vcore vccd 0 {vdd}
 * search (start-up bench, extracted core). Its level falls from start_rail to end_rail over
 * the 5 us of the search, and in each half cycle of the input it rises by ripple and then
 * drops by as much within ripple_fall, where the passive bridge commutates and draws charge
-* back out of the rail. The ripple runs 3 % faster than the clock's quarter, so the clock's
-* edges walk through its phase over the search and every bit is decided at another point of
-* the swing. Once active mode is entered the rail steps to active_rail and holds.
-.param start_rail=2.3 end_rail=2.1 ripple=60m ripple_fall=100n active_rail=2.4
-.param ripple_hz={2e6*1.03}
+* back out of the rail. The ripple is locked to the clock, as the input is in the whole
+* circuit, and ripple_delay sets where its drop falls against the clock's edges. The trim
+* bench reads the trip points at the codes found here with the trip deck, at DC.
+.param start_rail=2.3 end_rail=2.1 ripple=60m ripple_fall=100n ripple_delay=0
 Cdroop droop 0 1
 Rdroop droop 0 1e12
 Bdroop 0 droop I = (v(cal_a) > {0.5*vdd} && v(droop) < 1) ? 2e5 : 0
-Vswing swing 0 pwl(0 {-0.5*ripple} {1/ripple_hz - ripple_fall} {0.5*ripple} {1/ripple_hz} {-0.5*ripple} r=0)
-Brail rail_src 0 V = v(active) > {0.5*vdd} ? {active_rail} :
-+ {start_rail} + ({end_rail} - {start_rail})*min(v(droop), 1) + v(swing)
+Vswing swing 0 pwl(0 {-0.5*ripple} {500n - ripple_fall} {0.5*ripple} 500n {-0.5*ripple} r=0 td={ripple_delay})
+Brail rail_src 0 V = {start_rail} + ({end_rail} - {start_rail})*min(v(droop), 1) + v(swing)
 Rrail rail_src vra 2
 
 * 4 MHz clock through a standard-cell buffer, as in the search deck
@@ -28,25 +26,13 @@ Rclock clock_src clock_in 200
 Venable en_src 0 {vdd}
 Renable en_src en 1k
 
-* Pins 20 mV below the rail once active mode is entered, then a slow ramp upward until both
-* comparators have tripped (or 20 mV above the rail). 10 mV/us puts a comparator delay of
-* 10 ns at 0.1 mV. The integrators count in volts of ramp.
-.param noise_sigma=0 noise_step=125n
-Cramp ramp 0 1
-Rramp ramp 0 1e12
-Bramp 0 ramp I = (v(active) > {0.5*vdd} && v(done) < 0.5) ? 10k : 0
-* the run stops 50 ns after both have tripped, so the crossings lie inside it
-Cdone done 0 1
-Rdone done 0 1e12
-Bdone 0 done I = (v(ramp) > 41m || (v(ramp) > 1m && v(xrig.raw_a) > 0.5*v(vra) && v(xrig.raw_b) > 0.5*v(vra))) ? 1e7 : 0
-Boffset offset 0 V = v(ramp) - 20m
-
 * input noise while cal is high, as in the search deck
 Vnoise_a noise_a 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 Vnoise_b noise_b 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
-Bpin_a pin_a_src 0 V = v(vra) + v(offset) + (v(cal_a) > {0.5*vdd} ? v(noise_a) : 0)
+.param noise_sigma=0 noise_step=125n
+Bpin_a pin_a_src 0 V = v(vra) + (v(cal_a) > {0.5*vdd} ? v(noise_a) : 0)
 Rpin_a pin_a_src vinp 100
-Bpin_b pin_b_src 0 V = v(vra) + v(offset) + (v(cal_b) > {0.5*vdd} ? v(noise_b) : 0)
+Bpin_b pin_b_src 0 V = v(vra) + (v(cal_b) > {0.5*vdd} ? v(noise_b) : 0)
 Rpin_b pin_b_src vinn 100
 
 xrig vinp vinn vra vccd 0 por_c bias_ok raw_a_c raw_b_c en_b cal_a cal_b
@@ -56,35 +42,24 @@ Xclock clock_in 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
 xlogic clk en por_c bias_ok raw_a_c raw_b_c vccd 0 en_b cal_a cal_b
 + ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 act active cal_ctrl_cosim
 
-.tran 2n 40u 0 20n
+.tran 2n 30u 0 20n
 .option reltol=3e-3
 .control
-save v(ramp) v(done) v(vinp) v(vinn) v(vra) v(vccd) v(active) v(cal_a) v(xrig.raw_a) v(xrig.raw_b) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4)
-stop when v(done) > 0.5
+save v(vra) v(vccd) v(active) v(cal_a) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4)
+* The codes hold from cal's fall, a microsecond before active mode. The stop level lies
+* above half of the highest core rail (1.98 V).
+stop when v(active) > 1.4
 run
 let half = 0.5*vecmax(v(vccd))
-meas tran t_active when v(active)=half rise=1
 meas tran t_cal when v(cal_a)=half rise=1
+meas tran t_hold when v(cal_a)=half fall=1
 let last = length(v(ta0)) - 1
 let code_a = (v(ta0)[last] gt half) + 2*(v(ta1)[last] gt half) + 4*(v(ta2)[last] gt half) + 8*(v(ta3)[last] gt half) + 16*(v(ta4)[last] gt half)
 let code_b = (v(tb0)[last] gt half) + 2*(v(tb1)[last] gt half) + 4*(v(tb2)[last] gt half) + 8*(v(tb3)[last] gt half) + 16*(v(tb4)[last] gt half)
-let over_a = v(vinp) - v(vra)
-let over_b = v(vinn) - v(vra)
-let raw_a = v(xrig.raw_a) - 0.5*v(vra)
-let raw_b = v(xrig.raw_b) - 0.5*v(vra)
-meas tran rail_cal_min min v(vra) from=$&t_cal to=$&t_active
-meas tran rail_cal_max max v(vra) from=$&t_cal to=$&t_active
-meas tran t_trip_a when raw_a=0 rise=1 from=$&t_active
-meas tran t_trip_b when raw_b=0 rise=1 from=$&t_active
-meas tran trip_a find over_a at=$&t_trip_a
-meas tran trip_b find over_b at=$&t_trip_b
-
-let trip_a_mv = trip_a*1e3
-let trip_b_mv = trip_b*1e3
+meas tran rail_cal_min min v(vra) from=$&t_cal to=$&t_hold
+meas tran rail_cal_max max v(vra) from=$&t_cal to=$&t_hold
 echo "start_code_a = $&code_a"
 echo "start_code_b = $&code_b"
-echo "start_trip_a_mv = $&trip_a_mv"
-echo "start_trip_b_mv = $&trip_b_mv"
 echo "start_rail_min_v = $&rail_cal_min"
 echo "start_rail_max_v = $&rail_cal_max"
 .endc

@@ -43,8 +43,9 @@ Block diagram
      - NMOS 300 um, PMOS lead 80 um and main 560 um, all l = 0.5 um, g5v0d10v5
    * - comparator (two)
      - common-gate PMOS pair with its sources at the pin and at VRA through matched switches,
-       NMOS sinks from the gated bias, cascodes that hold its trip point as the rail moves above
-       about 2.4 V; the raw first-stage decision goes to the logic
+       NMOS sinks from the gated bias, matched cascodes on both sides of the pair and an NMOS
+       cascode under the reference sink and the DAC's fixed units, which hold its trip point
+       from the passive rail of a 2.5 V peak up; the raw first-stage decision goes to the logic
      - at most 30 uA with its DAC
    * - trim_dac (two)
      - 5-bit binary-weighted NMOS current DAC against 16.5 units in the opposite branch
@@ -249,9 +250,9 @@ GDS that ``make layout`` writes.
        bands every 2.5 um across the fingers to the pin trunks, the VSS columns and the VR bar,
        guard rings on every device, the 10 pF snubber as six MIM units
    * - comparator
-     - 108.6 x 67.8 um
-     - input pair ABBA with end dummies, sinks and input switches in matched rows with dummies,
-       the cascodes and their gate branch beside the logic
+     - 137.0 x 57.2 um
+     - input pair ABBA with end dummies, the two cascodes side by side with outer dummies, sinks
+       and input switches in matched rows with dummies, the decision stage next to the spine
    * - trim_dac
      - 145.7 x 61.2 um
      - 7 x 7 common-centroid array of units (bit 0 in the middle, every bit mirrored through it,

@@ -110,6 +110,74 @@ against 16.9 to 18.5 ns before, and the current 20.3, 15.2 and 28.3 uA (comparat
 trim bench on two samples at each of tt, ss_cold and ff_hot gave residuals at the active rail of
 0.45 to 1.61 mV, against up to 2.85 mV in the same tt sample before.
 
+Residual above 3 mV after a search at a 2.5 V peak
+--------------------------------------------------
+
+From an empty output at 2.5 V peak and 20 uA the whole circuit's own search ended on code 12
+at tt, two codes below the search's rule on the swept trip points, and the trip at code 12 on
+that input's active rail (2.415 V) was -3.23 mV (start-up deck through the search, then the
+trip deck at DC, extracted core). There were two causes.
+
+#. Below about 2.4 V the pin-side cascode's gate vc sat at ground, and the pin device's drain
+   followed the rail while the reference diode's did not. The trip at code 16 moved by -2.06
+   to -2.38 mV from 1.9 V to 2.4 V over the four corners (comparator_drift deck with those
+   rails, schematic), and both the search's rail (2.1 to 2.5 V) and the active rail lie there.
+#. The passive rail swings by 80 to 260 mV within each half cycle during the search, most of
+   it falling within about 100 ns when the bridge commutates (start-up deck, extracted core).
+   The gate of the pair had to follow it, and the drawn DAC's 16.5 fixed units hung about
+   110 fF of drain and track on that node. Driven by the rail recorded in the tt run, with cal
+   high, the comparator with the drawn DAC read codes 1.1 mV either side of its trip point at
+   DC wrongly at some of the clock's phases (schematic comparator, and the same drawn), so the
+   decision on each bit's last clock depended on where that clock fell in the swing.
+
+The comparator now has a cascode on each side of the pair (xc_ref beside xc_pin) under the
+same gate vc, and the reference diode closes through xc_ref, so both pair devices see the
+same VSD at every rail. Below the rail where vc reaches ground both cascodes still saturate
+at one VSG above ground. The pin side had to catch three more rail-dependent terms before the
+trip held: the pull mirrored tg straight from VRA while the pair sees VR through its switches,
+whose drop grows at low rails (pull now behind xs_pull of the same density), the reference
+sink's cascode lost its headroom as tg fell (xck_ref now has its own gate kb2 and holds its
+source near 0.3 V), and the DAC's fixed units moved under xck_ref, which takes their
+capacitance off the gate. The drift from 1.9 to 2.4 V is now -0.19 to -0.28 mV at tt,
+ss_cold and ff_hot and -0.49 mV at sf_cold (schematic), and -0.23, -0.23 and -0.15 mV
+extracted (comparator_drift at tt, ss_cold and ff_hot, signoff/comparator.toml). On the
+recorded rail codes 0.4 mV from the trip read steadily at every phase, and one 0.2 mV from it
+at all phases but one (schematic comparator with the drawn DAC and the cell's estimated wire
+loads).
+
+Failures on the way, schematic at tt unless named:
+
+- The symmetric cascode alone still moved the trip by 1.3 mV from 1.9 to 2.4 V. Ammeters on
+  each branch at the trip point showed the pull's current falling by 36 nA over that step
+  (the switch drop) and the reference sink's rising by 16 nA (its cascode in triode).
+- kb2 first came from tg through xkp2. At DC that is the best design, but in a transient
+  nothing pulls tg down until xck_ref conducts, and xck_ref waits for kb2: the search deck
+  ended on code 31 with the reference branch still off. A 25 nA sink on tg started it 1.6 us
+  after cal rose, too late. Feeding kb2 from the cascode stack's b1 alone started at once but
+  moved tn with the rail, because that stack's current falls once vc reaches ground (-0.42 to
+  -0.53 mV over 1.9 to 2.4 V). kb2 now comes from tg, and about 5 nA from b1 (xkp3) starts the
+  loop within 1.4 us of the bias (the start deck at tt, schematic).
+- With the DAC's units off the gate, tg followed the pin through the pin device's gate
+  capacitance at turn-off, and turn-off took 0.7 ns longer than before. A PMOS capacitor of
+  about 200 fF from tg to the rail (xc_tg) brings it back below the old figure and costs
+  1.1 to 1.8 ns of turn-on. The pull's switch took 20 % of its current and cost 0.34 ns, so the
+  pull was widened from 3 to 3.6 um with its switch. The comparator bench then gave turn-off
+  of 10.91, 11.65, 11.39 and 13.31 ns at tt, ss_cold, ss_hot and ff_hot, against 11.00, 11.68,
+  11.46 and 14.22 ns before (schematic comparator with the drawn DAC), and 15.81, 17.11 and
+  16.78 ns drawn at tt, ss_cold and ff_hot, against 17.04, 18.49 and 17.88 ns before.
+- The trim bench's first start deck ran the ripple 3 % off the clock's frequency. On the old
+  drawn comparator it ended on code 13 at tt (-1.32 mV), so it missed the fault. The ripple
+  is now locked to the clock, as in the whole circuit, at one of eight phases chosen by the
+  sample's seed. At the sixth phase the old drawn comparator ended on code 12, -3.23 mV at the
+  active rail, the whole circuit's own result.
+- Splitting xread and xpull into two fingers for a shorter drawn cell moved the extracted
+  trip point by about 4 mV from the schematic's, so both stay one finger each.
+
+The trip at code 16 is now 2.9 to 3.5 mV at tt and 8.4 to 8.6 mV at ff_hot from 1.9 to 4.8 V,
+about 2 mV above the old cell's, because the wider pull asks more of the pin branch. That
+moves the whole corner spread, -0.7 to 8.6 mV (schematic), toward the side where the DAC
+reaches further.
+
 Transient stalls during the 5 V inrush
 --------------------------------------
 

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it by hand and with short estimates from the kit's model cards, and
 reported only faults they could show. The plan was fixed for each one. A second reading of the
 plan and the specification later added two cases (S1 and S2). A review of the first whole
-circuit, with its corner figures, added T1 to T9. The table gives each failing case, its
+circuit, with its corner figures, added T1 to T9, and reviews of the start-up search and of
+the documents added U1 and U2. The table gives each failing case, its
 severity, the fix or the reason for none, and the row or run that covers it now.
 
 .. list-table::
@@ -219,4 +220,16 @@ severity, the fix or the reason for none, and the row or run that covers it now.
        now take most of the time; fewer of them, or a latch that does not need the bound, is
        the next step.
      - CI's printed wall time and slowest runs
+   * - U1
+     - serious
+     - At 2.5 V peak and 20 uA the search left -3.23 mV at the active rail (tt).
+     - Pair cascodes on both sides, DAC units under an NMOS cascode, pull behind a matched
+       switch.
+     - residual_start, residual_start_circuit, trip_drift
+   * - U2
+     - minor
+     - The documents omitted the pin_over_vr rows' condition, the residual rows' rails and the
+       held code's temperature.
+     - Sentences beside the results and in the calibration sequence.
+     - README, datasheet
 

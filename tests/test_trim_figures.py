@@ -162,61 +162,31 @@ def test_start_residual_takes_the_worse_comparator(trip_a, trip_b, expected):
     assert (result["start_code_a"], result["start_code_b"]) == (15, 17)
 
 
-def test_start_log_needs_every_value():
-    log = "start_code_a = 12\nstart_code_b = 13\nstart_trip_a_mv = -0.4\n"
+def test_start_log_needs_both_codes():
+    log = "start_code_a = 12\nstart_rail_min_v = 2.1\n"
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.start_results(log)
-    values = trim_bench.start_results(log + "start_trip_b_mv = 2.5\n")
-    assert values["start_trip_b_mv"] == pytest.approx(2.5)
-    assert values["start_code_a"] == 12
+        trim_bench.start_codes(log)
+    assert trim_bench.start_codes(log + "start_code_b = 31\n") == [12, 31]
 
 
-def test_start_log_with_an_empty_trip_fails():
-    # a failed measure prints nothing after the equals sign
+@pytest.mark.parametrize("value", ["32", "-1", "12.5"])
+def test_start_log_with_no_trim_code_fails(value):
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.start_results("start_code_a = 12\nstart_code_b = 13\nstart_trip_a_mv = \nstart_trip_b_mv = 0.1\n")
+        trim_bench.start_codes(f"start_code_a = 12\nstart_code_b = {value}\n")
 
 
 def test_start_rails_of_an_unknown_corner_fail():
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.start_rails("warm")
-    assert trim_bench.start_rails("tt")["active_rail"] > trim_bench.start_rails("tt")["start_rail"]
+        trim_bench.start_rails("warm", 1)
 
 
-def active_log(with_active=True, active_mv=0.8):
-    lines = ["quiet_code_5v0 14 17"]
-    if with_active:
-        lines.append(f"active_trip_5v0 {active_mv * 1e-3} {-0.3e-3}")
-    return "\n".join(lines)
+@pytest.mark.parametrize("seed,delay_ns", [(1, 0.0), (2, 62.5), (8, 437.5), (9, 0.0), (30, 312.5)])
+def test_ripple_phase_steps_with_the_seed(seed, delay_ns):
+    assert trim_bench.start_rails("tt", seed)["ripple_delay"] * 1e9 == pytest.approx(delay_ns)
 
 
-def test_active_log_read_in_millivolts():
-    active = trim_bench.active_results(active_log())
-    assert active[0] == pytest.approx(0.8)
-    assert active[1] == pytest.approx(-0.3)
-
-
-def test_active_log_without_the_active_trip_fails():
+def test_a_trip_beyond_the_sweep_fails():
+    # a failed measure leaves the sentinel of 1 V, 1000 mV
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.active_results(active_log(with_active=False))
-
-
-def test_active_log_with_a_failed_crossing_fails():
-    # a failed measure leaves the sentinel of 1 V in place
-    with pytest.raises(trim_bench.BenchError):
-        trim_bench.active_results(active_log(active_mv=1000.0))
-
-
-@pytest.mark.parametrize("offset,expected", [(0.75, 16), (0.0, 15), (-0.1, 15), (20.0, 29), (-30.0, 0), (30.0, 31)])
-def test_quiet_code_keeps_the_highest_code_that_trips_below_zero(offset, expected):
-    # code c trips at (c - 16) * 1.5 mV - offset, one trial bit at a time
-    trips = [(code - 16) * 1.5 - offset for code in range(32)]
-    assert trim_bench.quiet_code(trips) == expected
-
-
-def test_quiet_code_follows_the_bits_not_the_nearest_code():
-    # a non-monotonic step at the middle carry: 16 trips above zero, 15 below; the search
-    # rejects the top bit and then keeps every lower one
-    trips = [(code - 16) * 1.5 + 0.5 for code in range(32)]
-    trips[15] = -0.2
-    assert trim_bench.quiet_code(trips) == 15
+        trim_bench.checked_trips({"trip_a_mv": 0.4, "trip_b_mv": 1000.0})
+    assert trim_bench.checked_trips({"trip_a_mv": 0.4, "trip_b_mv": -2.5})["trip_b_mv"] == -2.5

@@ -14,11 +14,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-from trim_bench import START_ACTIVE_RAIL, BenchError, printed, run_deck  # noqa: E402
-
-CODES = 32
-# a trip point beyond the trip deck's coarse sweep is no crossing at all
-TRIP_LIMIT_MV = 40
+from trim_bench import CODES, START_ACTIVE_RAIL, BenchError, checked_trips, printed, run_deck, trip_points  # noqa: E402
 
 
 def codes_of(values):
@@ -32,9 +28,7 @@ def codes_of(values):
 
 
 def residual(trips):
-    for name, value in trips.items():
-        if abs(value) >= TRIP_LIMIT_MV:
-            raise BenchError(f"{name} = {value} mV: no trip point found")
+    checked_trips(trips)
     return max(abs(trips["trip_a_mv"]), abs(trips["trip_b_mv"]))
 
 
@@ -47,9 +41,7 @@ def main():
         started = printed(run_deck("startup", "benches/startup.sp", params),
                           ["t_active_us", "code_a", "code_b"], "start-up")
         code_a, code_b = codes_of(started)
-        trips = printed(run_deck("start_trip", "benches/start_trip.sp",
-                                 {"code_a": code_a, "code_b": code_b, "vrail": START_ACTIVE_RAIL}),
-                        ["trip_a_mv", "trip_b_mv"], "trip")
+        trips = trip_points(code_a, code_b, START_ACTIVE_RAIL)
         figures = {"t_active_us": started["t_active_us"], "code_a": code_a, "code_b": code_b,
                    "trip_a_mv": trips["trip_a_mv"], "trip_b_mv": trips["trip_b_mv"],
                    "residual_mv": residual(trips)}

@@ -8,9 +8,9 @@ places its comparator and DAC first, so that they are comparator a's. The code d
 code with the bench setting the DAC and applies the search's rule at DC. The search deck lets
 cal_ctrl search with that noise at the comparator inputs on the calibration rail of a 3.3 V
 peak, then ramps the pins slowly through the rail to find the trip point that the search left,
-at the calibration rail and at the active one. The start deck does the same on the passive
-rail of a 2.5 V peak start, with its droop and ripple, and reads the trip at that input's
-active rail.
+at the calibration rail and at the active one. The start deck searches on the passive rail of
+a 2.5 V peak start, with its droop and ripple, and the trip deck reads the trip points at the
+codes it found at that input's active rail, at DC.
 """
 
 import os
@@ -26,9 +26,12 @@ CODES = 32
 
 # The whole circuit's passive rail during the search at a 2.5 V peak and 20 uA from an empty
 # output (start-up deck, extracted core, one run at each corner): its mean over the first and
-# the last half cycle of the search, and the largest swing within a half cycle, which falls
-# by as much within about 100 ns. The active rail is the settled one at tt (the same deck run
-# on to 45 us), 2.415 V. The ripple values are rounded up.
+# the last half cycle of the search, and the largest swing within a half cycle, most of which
+# falls within about 100 ns. The active rail is the settled one at tt (the same deck run on to
+# 45 us), 2.415 V. The ripple values are rounded up. The phase of the ripple against the clock
+# takes one of eight steps of 62.5 ns from the sample's seed, because the field's phase
+# against the chip's clock is anyone's, and the whole circuit's search once ended two codes
+# apart from one step to the next.
 START_RAILS = {
     "tt": {"start_rail": 2.29, "end_rail": 2.11, "ripple": 0.11},
     "ss_cold": {"start_rail": 2.46, "end_rail": 2.33, "ripple": 0.26},
@@ -36,6 +39,10 @@ START_RAILS = {
     "ff_hot": {"start_rail": 2.10, "end_rail": 2.11, "ripple": 0.16},
 }
 START_ACTIVE_RAIL = 2.415
+PHASE_STEPS = 8
+PHASE_STEP_S = 62.5e-9
+# a trip point beyond the trip deck's coarse sweep is no crossing at all
+TRIP_LIMIT_MV = 40
 
 
 class BenchError(Exception):
@@ -113,15 +120,37 @@ def search_results(log):
     return printed(log, needed, "search")
 
 
-def start_results(log):
-    needed = ["start_code_a", "start_code_b", "start_trip_a_mv", "start_trip_b_mv"]
-    return printed(log, needed, "start")
+def start_codes(log):
+    """The codes that the start deck's search ended on."""
+    values = printed(log, ["start_code_a", "start_code_b"], "start")
+    codes = []
+    for name in ("start_code_a", "start_code_b"):
+        code = values[name]
+        if code != int(code) or not 0 <= code < CODES:
+            raise BenchError(f"{name} = {code} is no trim code")
+        codes.append(int(code))
+    return codes
 
 
-def start_rails(corner):
+def start_rails(corner, seed):
     if corner not in START_RAILS:
         raise BenchError(f"no passive rail of a 2.5 V start is known for corner {corner}")
-    return dict(START_RAILS[corner], active_rail=START_ACTIVE_RAIL)
+    return dict(START_RAILS[corner], ripple_delay=((seed - 1) % PHASE_STEPS) * PHASE_STEP_S)
+
+
+def trip_points(code_a, code_b, rail):
+    """Both comparators' trip points (mV) at DC at the given codes and rail, from the trip deck."""
+    trips = printed(run_deck("start_trip", "benches/start_trip.sp",
+                             {"code_a": code_a, "code_b": code_b, "vrail": rail}),
+                    ["trip_a_mv", "trip_b_mv"], "trip")
+    return checked_trips(trips)
+
+
+def checked_trips(trips):
+    for name, value in trips.items():
+        if abs(value) >= TRIP_LIMIT_MV:
+            raise BenchError(f"{name} = {value} mV: no trip point found")
+    return trips
 
 
 def quiet_code(trips):
@@ -158,8 +187,12 @@ def main():
         search_log = run_deck("trim_search", "benches/trim_search.sp", {"noise_sigma": noise * 1e-3})
         search = search_results(search_log)
         corner = os.environ.get("SIGNOFF_CORNER", "")
-        start_params = dict(start_rails(corner), noise_sigma=noise * 1e-3)
-        start = start_results(run_deck("trim_start", "benches/trim_start.sp", start_params))
+        seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+        start_params = dict(start_rails(corner, seed), noise_sigma=noise * 1e-3)
+        code_a, code_b = start_codes(run_deck("trim_start", "benches/trim_start.sp", start_params))
+        trips = trip_points(code_a, code_b, START_ACTIVE_RAIL)
+        start = {"start_code_a": code_a, "start_code_b": code_b, "start_trip_a_mv": trips["trip_a_mv"],
+                 "start_trip_b_mv": trips["trip_b_mv"]}
         figures = trim_figures.figures(trips_a, trips_b, search, quiet, active_5v0, noise, start)
     except (BenchError, trim_figures.FigureError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
