@@ -250,7 +250,7 @@ GDS that ``make layout`` writes.
        bands every 2.5 um across the fingers to the pin trunks, the VSS columns and the VR bar,
        guard rings on every device, the 10 pF snubber as six MIM units
    * - comparator
-     - 137.0 x 57.2 um
+     - 138.1 x 61.0 um
      - input pair ABBA with end dummies, the two cascodes side by side with outer dummies, sinks
        and input switches in matched rows with dummies, the decision stage next to the spine
    * - trim_dac

@@ -137,10 +137,10 @@ at one VSG above ground. The pin side had to catch three more rail-dependent ter
 trip held: the pull mirrored tg straight from VRA while the pair sees VR through its switches,
 whose drop grows at low rails (pull now behind xs_pull of the same density), the reference
 sink's cascode lost its headroom as tg fell (xck_ref now has its own gate kb2 and holds its
-source near 0.3 V), and the DAC's fixed units moved under xck_ref, which takes their
-capacitance off the gate. The drift from 1.9 to 2.4 V is now -0.19 to -0.28 mV at tt,
-ss_cold and ff_hot and -0.49 mV at sf_cold (schematic), and -0.23, -0.23 and -0.15 mV
-extracted (comparator_drift at tt, ss_cold and ff_hot, signoff/comparator.toml). On the
+source at 0.2 to 0.4 V), and the DAC's fixed units moved under xck_ref, which takes their
+capacitance off the gate. The drift from 1.9 to 2.4 V is now -0.22 to -0.36 mV at the four
+sign-off corners and -0.58 mV at sf_cold (schematic), and -0.32, -0.38 and -0.23 mV drawn
+(comparator_drift at tt, ss_cold and ff_hot, signoff/comparator.toml). On the
 recorded rail codes 0.4 mV from the trip read steadily at every phase, and one 0.2 mV from it
 at all phases but one (schematic comparator with the drawn DAC and the cell's estimated wire
 loads).
@@ -150,26 +150,35 @@ Failures on the way, schematic at tt unless named:
 - The symmetric cascode alone still moved the trip by 1.3 mV from 1.9 to 2.4 V. Ammeters on
   each branch at the trip point showed the pull's current falling by 36 nA over that step
   (the switch drop) and the reference sink's rising by 16 nA (its cascode in triode).
-- kb2 first came from tg through xkp2. At DC that is the best design, but in a transient
-  nothing pulls tg down until xck_ref conducts, and xck_ref waits for kb2: the search deck
-  ended on code 31 with the reference branch still off. A 25 nA sink on tg started it 1.6 us
-  after cal rose, too late. Feeding kb2 from the cascode stack's b1 alone started at once but
-  moved tn with the rail, because that stack's current falls once vc reaches ground (-0.42 to
-  -0.53 mV over 1.9 to 2.4 V). kb2 now comes from tg, and about 5 nA from b1 (xkp3) starts the
-  loop within 1.4 us of the bias (the start deck at tt, schematic).
+- kb2 first came from tg through xkp2. At DC that gave the smallest drift, but nothing but
+  xck_ref pulls tg down, and xck_ref waits for kb2. In a transient the search deck ended on
+  code 31 with the reference branch still off, a 25 nA sink on tg started it 1.6 us after cal
+  rose, and about 5 nA from b1 started it in time. That loop still made every fresh operating
+  point hard: the code deck took 293 s at ss_cold on one sample in CI, with 98 failed gmin
+  steppings and 7 failed source steppings, against 12 s for the old cell. Feeding kb2 from
+  the cascode stack's b1 alone moved tn with the rail, because that stack's current falls
+  once vc reaches ground (-0.42 to -0.53 mV over 1.9 to 2.4 V). kb2 now hangs on a replica
+  of the pair's gate with a sink of its own (xb1, xkb1), through a long xkp2. The code deck
+  of the same sample took 13 s (schematic) and 10 s drawn.
 - With the DAC's units off the gate, tg followed the pin through the pin device's gate
   capacitance at turn-off, and turn-off took 0.7 ns longer than before. A PMOS capacitor of
   about 200 fF from tg to the rail (xc_tg) brings it back below the old figure and costs
-  1.1 to 1.8 ns of turn-on. The pull's switch took 20 % of its current and cost 0.34 ns, so the
-  pull was widened from 3 to 3.6 um with its switch. The comparator bench then gave turn-off
-  of 10.91, 11.65, 11.39 and 13.31 ns at tt, ss_cold, ss_hot and ff_hot, against 11.00, 11.68,
-  11.46 and 14.22 ns before (schematic comparator with the drawn DAC), and 15.81, 17.11 and
-  16.78 ns drawn at tt, ss_cold and ff_hot, against 17.04, 18.49 and 17.88 ns before.
+  up to 1.8 ns of turn-on. The pull's switch took 20 % of its current and cost 0.34 ns, so the
+  pull was widened from 3 to 3.6 um with its switch. The comparator bench now gives turn-off
+  of 10.91, 11.61, 11.39 and 13.30 ns at tt, ss_cold, ss_hot and ff_hot, against 11.00, 11.68,
+  11.46 and 14.22 ns before, and turn-on of 22.0, 14.2, 29.4 and 26.1 ns, against 21.1, 13.9,
+  29.9 and 29.0 ns (schematic comparator with the drawn DAC). Drawn, turn-off takes 16.10,
+  17.38 and 16.94 ns at tt, ss_cold and ff_hot, against 17.04, 18.49 and 17.88 ns for the old
+  cell, and turn-on 30.2, 22.9 and 36.1 ns, against 32.2, 24.2 and 40.7 ns.
 - The trim bench's first start deck ran the ripple 3 % off the clock's frequency. On the old
   drawn comparator it ended on code 13 at tt (-1.32 mV), so it missed the fault. The ripple
   is now locked to the clock, as in the whole circuit, at one of eight phases chosen by the
   sample's seed. At the sixth phase the old drawn comparator ended on code 12, -3.23 mV at the
   active rail, the whole circuit's own result.
+- Drawn with xb1 as three 2 um fingers and xkp2 as one 4 um finger, kb2 sat 110 mV below the
+  schematic's and the drawn drift at ss_cold was -0.56 mV, over the 0.5 mV row, because the
+  models bin by finger width. xkp2 now has fingers as wide as xb1's, and the schematic gives
+  each device of more than one finger its drawn count (nf).
 - Splitting xread and xpull into two fingers for a shorter drawn cell moved the extracted
   trip point by about 4 mV from the schematic's, so both stay one finger each.
 

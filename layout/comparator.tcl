@@ -13,14 +13,15 @@ set devices {
     xc_tg     pfet 8    10  4  vr     tg   vr
     xc_ref    pfet 8    0.5 1  tg     vc   yr
     xc_pin    pfet 8    0.5 1  tp     vc   yp
-    xb1       pfet 6    3   3  b1     b1   vra
-    xb2       pfet 8    0.5 4  vc     vc   b1
+    xbv       pfet 6    3   3  bv     bv   vra
+    xb2       pfet 8    0.5 4  vc     vc   bv
     xkb       nfet 2    2   1  vc     nb   vss
     xk_ref    nfet 25   2.5 1  tn     nb   vss
-    xck_ref   nfet 2.5  1   1  tg     kb2  tn
-    xkp2      pfet 1    4   1  kb2    tg   vra
-    xkp3      pfet 0.42 16  1  kb2    b1   vra
-    xkd3      nfet 0.42 16  1  kb2    kb2  vss
+    xck_ref   nfet 6    1   1  tg     kb2  tn
+    xkb1      nfet 2    2   1  b1     nb   vss
+    xb1       pfet 6    3   3  b1     b1   vra
+    xkp2      pfet 4    4   2  kb2    b1   vra
+    xkd3      nfet 0.42 20  1  kb2    kb2  vss
     xk_pin    nfet 20   2.5 1  tp     nb   vss
     xkp       pfet 1    4   1  kb     tg   vra
     xkd1      nfet 2    1   1  kb     kb   kc
@@ -50,11 +51,11 @@ set devices {
 # xck_ref opens the right side of the sinks, so that tn stays on that side and kb2 rises in
 # the spine rather than beside d2.
 set rows {
-    sinks    {xkd3 xkb xkd2 xkd1 xbig_n xi3_n xbig_read xkeep xclamp xi2_n xi1_n xread}
+    sinks    {xkd3 xkb1 xkb xkd2 xkd1 xbig_n xi3_n xbig_read xkeep xclamp xi2_n xi1_n xread}
              {xck_ref d xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref d}
-    pair     {xb1 xb2 xkp2 xkp xbig_p xi3_p xbig_pull xi2_p xi1_p xpull}
+    pair     {xbv xb2 xkp2 xkp xbig_p xi3_p xbig_pull xi2_p xi1_p xpull}
              {d xc_pin xc_ref d d xm_ref xm_pin xm_pin xm_ref d}
-    switches {xkp3 xc_tg}
+    switches {xb1 xc_tg}
              {d xs_pin xs_cal xs_ref xs_pull xs_pull xs_ref xs_cal xs_pin d}
 }
 
@@ -64,7 +65,7 @@ set rows {
 # keep this order. It puts d2 and x1 next to the units, and in the spine it keeps tp between
 # the rails and tg between vra and vr, away from vss.
 set ports {pin vr vra vss nb cal calb tp tn raw big}
-set net_order {d2 x1 vss tp vra tg vr tn yp yr kb kb2 kc x2 d3 raw big vc b1 s_pin s_ref s_pull nb cal calb pin}
+set net_order {d2 x1 vss tp vra tg vr tn yp yr kb kb2 kc x2 d3 raw big vc bv b1 s_pin s_ref s_pull nb cal calb pin}
 set rail(pfet) vra
 set rail(nfet) vss
 
