@@ -173,8 +173,13 @@ Failures on the way, schematic at tt unless named:
 - The trim bench's first start deck ran the ripple 3 % off the clock's frequency. On the old
   drawn comparator it ended on code 13 at tt (-1.32 mV), so it missed the fault. The ripple
   is now locked to the clock, as in the whole circuit, at one of eight phases chosen by the
-  sample's seed. At the sixth phase the old drawn comparator ended on code 12, -3.23 mV at the
-  active rail, the whole circuit's own result.
+  sample's seed, 62.5 ns apart. Over the first eight samples at tt the old drawn comparator
+  leaves up to 4.10 mV at the active rail (sample 5) and the new one 2.15 mV (trim bench,
+  extracted comparator and DAC).
+- With the phases on multiples of 62.5 ns, ngspice stopped with "timestep too small" at the
+  logic's output bridge in 17 of the 120 trim samples of a clean-clone CI run, each at the
+  ripple's start of 250 or 375 ns. The phases now sit half a step off that grid (31.25 to
+  468.75 ns), and all eight run at tt (both cells above).
 - Drawn with xb1 as three 2 um fingers and xkp2 as one 4 um finger, kb2 sat 110 mV below the
   schematic's and the drawn drift at ss_cold was -0.56 mV, over the 0.5 mV row, because the
   models bin by finger width. xkp2 now has fingers as wide as xb1's, and the schematic gives

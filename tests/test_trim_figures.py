@@ -180,7 +180,7 @@ def test_start_rails_of_an_unknown_corner_fail():
         trim_bench.start_rails("warm", 1)
 
 
-@pytest.mark.parametrize("seed,delay_ns", [(1, 0.0), (2, 62.5), (8, 437.5), (9, 0.0), (30, 312.5)])
+@pytest.mark.parametrize("seed,delay_ns", [(1, 31.25), (2, 93.75), (5, 281.25), (8, 468.75), (9, 31.25), (30, 343.75)])
 def test_ripple_phase_steps_with_the_seed(seed, delay_ns):
     assert trim_bench.start_rails("tt", seed)["ripple_delay"] * 1e9 == pytest.approx(delay_ns)
 

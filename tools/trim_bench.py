@@ -31,7 +31,9 @@ CODES = 32
 # 45 us), 2.415 V. The ripple values are rounded up. The phase of the ripple against the clock
 # takes one of eight steps of 62.5 ns from the sample's seed, because the field's phase
 # against the chip's clock is anyone's, and the whole circuit's search once ended two codes
-# apart from one step to the next.
+# apart from one step to the next. The steps sit half a step (31.25 ns) off the multiples of
+# 62.5 ns: a ripple that starts on a multiple of 250 or 375 ns stops ngspice at its start with
+# a time step too small at the logic's output bridge.
 START_RAILS = {
     "tt": {"start_rail": 2.29, "end_rail": 2.11, "ripple": 0.11},
     "ss_cold": {"start_rail": 2.46, "end_rail": 2.33, "ripple": 0.26},
@@ -135,7 +137,7 @@ def start_codes(log):
 def start_rails(corner, seed):
     if corner not in START_RAILS:
         raise BenchError(f"no passive rail of a 2.5 V start is known for corner {corner}")
-    return dict(START_RAILS[corner], ripple_delay=((seed - 1) % PHASE_STEPS) * PHASE_STEP_S)
+    return dict(START_RAILS[corner], ripple_delay=((seed - 1) % PHASE_STEPS + 0.5) * PHASE_STEP_S)
 
 
 def trip_points(code_a, code_b, rail):
