@@ -147,8 +147,9 @@ clock keeps it in reset. The times below count from that release, at 4 MHz.
      - cal rises for both comparators: each pin-side input is shorted to VRA, and both codes
        start at 10000
    * - 5.25 to 10.25 us
-     - one bit each 1 us (4 clocks), most significant first; a trial bit is kept when the
-       synchronised raw output reads 1 on the bit's last clock
+     - one bit each 1 us (4 clocks), most significant first; a trial bit is kept on the bit's
+       last clock when at least two of four synchronised readings of the raw output read 1,
+       taken on both clock edges from 0.25 to 0.625 us into the bit, 125 ns apart
    * - 10.25 us
      - cal falls, the codes hold
    * - 11.25 us

@@ -192,6 +192,29 @@ about 2 mV above the old cell's, because the wider pull asks more of the pin bra
 moves the whole corner spread, -0.7 to 8.6 mV (schematic), toward the side where the DAC
 reaches further.
 
+The new cell did not end the second cause alone. With the start deck's phases half a step off
+the clock's grid, tt sample 29 and ss_cold sample 5 left 3.36 and 3.56 mV at the active rail
+(trim bench, extracted comparator and DAC, a clean-clone CI run of d784029 stopped after the
+tt samples and eleven ss_cold ones). In both the ripple's drop ended about 30 ns before a
+rising clock edge. In the tt sample's start deck, run again with the comparators' outputs
+saved, raw read low through each drop and some tens of ns after it at codes two or three steps
+above the trip point, and this run ended on codes 14 and 14 where the first had ended on 8 and
+11: the decision on such an edge hung on a few ns of the output's recovery. The logic now reads
+raw on both clock edges, four times 125 ns apart from 0.5 to 0.875 us into each bit, and keeps
+the bit when at least two of the four read 1. The four readings fall at four phases of the
+rail's 500 ns swing, and a drop with its tail covers at most two of them. Over the 30 samples
+at tt and at ss_cold the largest residual after the start deck is now TT_START and
+COLD_START mV, against 3.36 and 3.56 mV (trim bench, extracted comparator and DAC).
+
+- The first vote took its readings from 0.25 to 0.625 us into each bit, the latest that a
+  two-flip-flop synchroniser passes to the bit's last clock. It held the start deck to 1.70
+  and 1.65 mV at tt and ss_cold, but the 3.3 V search of ss_cold sample 29 kept the top bit
+  and ended on code 16 against 13 for the search's rule, 2.51 mV. Its first two readings
+  fell in the comparator's settling after cal rose, which in the tt sample's start deck read
+  high for most of the first 250 ns at a code whose answer was low (that deck was not run
+  for the ss_cold sample). Each reading is now one flip-flop, which settles for half a clock
+  or a whole one before the vote takes it.
+
 Transient stalls during the 5 V inrush
 --------------------------------------
 

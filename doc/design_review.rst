@@ -222,9 +222,9 @@ severity, the fix or the reason for none, and the row or run that covers it now.
      - CI's printed wall time and slowest runs
    * - U1
      - serious
-     - At 2.5 V peak and 20 uA the search left -3.23 mV at the active rail (tt).
-     - Pair cascodes on both sides, DAC units under an NMOS cascode, pull behind a matched
-       switch.
+     - At 2.5 V peak and 20 uA the search left -3.23 mV at the active rail.
+     - Cascodes on both pair sides, DAC units under an NMOS cascode, matched pull switch,
+       four-reading bit votes.
      - residual_start, residual_start_circuit, trip_drift
    * - U2
      - minor

@@ -351,7 +351,8 @@ module crossrect_model;
     real q_since_a, q_since_b, lead_due_a, lead_due_b, main_due_a, main_due_b;
 
     // Calibration: each comparator's inputs are shorted and five trial bits are kept while
-    // raw reads 1 at the end of the bit, as the logic does it.
+    // raw reads 1 late in the bit, which is what the logic's vote of four readings gives
+    // while raw holds still, as it does here.
     task automatic calibrate();
         integer b;
         logic [4:0] trial_a, trial_b;

@@ -3,7 +3,8 @@
 // Start-up calibration of the two comparators, run from the 4 MHz core clock.
 // Two clock edges after por_n, en and bias_ok are all high, we enable the gated bias
 // legs, wait 5 us, then raise cal while a successive-approximation search sets both
-// 5-bit trim codes at 1 us a bit, keeping each trial bit whose synchronised raw reads 1.
+// 5-bit trim codes at 1 us a bit. Each trial bit is kept when at least two of four
+// readings of raw, 0.5 to 0.875 us into its slot and 125 ns apart, read 1.
 // Then cal falls, act rises 1 us later, and a reset drops act at once and en_b 1 us after.
 
 module cal_ctrl (
@@ -51,16 +52,32 @@ module cal_ctrl (
 
     assign reset_n = release_sync[1];
 
-    // comparator outputs come from the rail domain
-    logic [1:0] raw_a_sync, raw_b_sync;
+    // comparator outputs come from the rail domain, read on both clock edges
+    // During the search the passive rail drops by up to a quarter of a volt within about
+    // 100 ns at each commutation of the bridge, and for that time and some tens of ns after
+    // it raw can read low at codes a few steps above the trip point. Readings 125 ns apart
+    // over 375 ns fall at four phases of the rail's 500 ns swing, so at most two of them
+    // fall in a drop and its tail. Each reading is one flip-flop, which has half a clock or
+    // a whole one to settle before the vote takes it.
+    logic raw_a_pos, raw_b_pos, raw_a_neg, raw_b_neg;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            raw_a_sync <= 2'b00;
-            raw_b_sync <= 2'b00;
+            raw_a_pos <= 1'b0;
+            raw_b_pos <= 1'b0;
         end else begin
-            raw_a_sync <= {raw_a_sync[0], raw_a};
-            raw_b_sync <= {raw_b_sync[0], raw_b};
+            raw_a_pos <= raw_a;
+            raw_b_pos <= raw_b;
+        end
+    end
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            raw_a_neg <= 1'b0;
+            raw_b_neg <= 1'b0;
+        end else begin
+            raw_a_neg <= raw_a;
+            raw_b_neg <= raw_b;
         end
     end
 
@@ -133,6 +150,27 @@ module cal_ctrl (
                           && (state_next != IDLE);
     assign bit_index    = 3'd4 - timer[4:2];
 
+    // votes: on the slot's third clock the readings of its second clock and of the falling
+    // edge after it, on the decision clock those of the third clock and the falling edge
+    // after that, 0.5 to 0.875 us after the trial code and cal change
+    logic       collect;
+    logic [1:0] votes_a, votes_b;
+    logic [2:0] count_a, count_b;
+
+    assign collect = (state == SEARCH) && (timer[1:0] == 2'(BIT_CLOCKS - 2));
+    assign count_a = 3'(votes_a) + 3'(raw_a_pos) + 3'(raw_a_neg);
+    assign count_b = 3'(votes_b) + 3'(raw_b_pos) + 3'(raw_b_neg);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            votes_a <= 2'd0;
+            votes_b <= 2'd0;
+        end else if (collect) begin
+            votes_a <= 2'(raw_a_pos) + 2'(raw_a_neg);
+            votes_b <= 2'(raw_b_pos) + 2'(raw_b_neg);
+        end
+    end
+
     // bias enable and trim codes
     // These registers are cleared only by bias_ok low, which holds from every power-up
     // until the bias settles. A reset by en or por_n leaves the codes alone and drops en_b
@@ -161,8 +199,8 @@ module cal_ctrl (
             trim_a <= MID_CODE;
             trim_b <= MID_CODE;
         end else if (decide) begin
-            trim_a[bit_index] <= raw_a_sync[1];
-            trim_b[bit_index] <= raw_b_sync[1];
+            trim_a[bit_index] <= (count_a >= 3'd2);
+            trim_b[bit_index] <= (count_b >= 3'd2);
             if (bit_index != 3'd0) begin
                 trim_a[bit_index - 3'd1] <= 1'b1;
                 trim_b[bit_index - 3'd1] <= 1'b1;

@@ -164,7 +164,9 @@ fast Liberty corners with a 5 % derate. The whole-circuit benches co-simulate th
 flow's synthesised netlist, through d_cosim. The synthesised netlist (1_2_yosys.v with the
 kit's cell models, compiled by Icarus 13) was co-simulated once outside CI in three 26 us
 decks, where it matched the RTL edge for edge except that its flip-flops clear at once when
-bias_ok starts low (the RTL clears them at the first clock edge). The benches share no results,
+bias_ok starts low (the RTL clears them at the first clock edge). That run came before the
+search's vote of four readings a bit, and the present netlist has not been co-simulated. The
+benches share no results,
 so the flow bench's netlist can't feed them, and a synthesis of their own in `make rtl` is not
 set up yet: the gate-level netlist is not co-simulated in CI.
 
