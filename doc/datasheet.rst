@@ -49,7 +49,7 @@ Block diagram
      - at most 30 uA with its DAC
    * - trim_dac (two)
      - 5-bit binary-weighted NMOS current DAC against 16.5 units in the opposite branch
-     - step 0.97 to 1.85 mV over corners and 30 samples a corner (trim bench, extracted)
+     - step 0.94 to 1.89 mV over corners and 30 samples a corner (trim bench, extracted)
    * - gate_drive (two)
      - lead and main gate drivers on the rail, one turn-on per half cycle, minimum on-time,
        transparent while cal
@@ -66,7 +66,7 @@ Block diagram
      - delay at most 50 ns at a 1.5 V rail
    * - cal_ctrl
      - calibration logic in sky130_fd_sc_hd (rtl/cal_ctrl.sv)
-     - 32 flip-flops, 190 cells, 2006 um2 (flow bench, routed)
+     - 36 flip-flops, 214 cells besides fill and taps, design area 2132 um2 (flow bench, routed)
 
 Ports
 -----
@@ -159,8 +159,9 @@ clock keeps it in reset. The times below count from that release, at 4 MHz.
        bias_ok falls, which also returns both codes to 10000
 
 A reset by por or EN keeps the codes, and the next release runs a whole search again. From an
-empty output at 2.5 V peak and 20 uA the detector releases after about 3.5 us, and ACTIVE rises
-15 to 17 us after the input starts (startup bench, every corner, extracted core).
+empty output at 2.5 V peak and 20 uA the detector releases after 3.5 to 5.5 us, and ACTIVE rises
+15 to 17 us after the input starts (startup bench, every corner, extracted core; the release is
+ACTIVE's time less the 11.25 us of the sequence).
 
 The codes are found at each release of reset and then held. Nothing refreshes them while active
 mode runs, so the residual figures hold at the temperature of the search. The untrimmed offset
@@ -195,7 +196,9 @@ and without mismatch.
 The pin_over_vr and pin_over_vr_light rows hold the excess of a pin over VR that lasts 5 ns
 while that pin's lead gate is off, so that the switch's body diode carries the current. They
 are not the drop across a conducting switch, which is larger while the lead segment conducts
-alone, just before the main segment joins.
+alone, just before the main segment joins: at 3.3 V peak and 1 mA a pin stands up to 273 mV
+above VR with its lead gate on at tt and 249 to 326 mV over the corners, above 300 mV at ss_hot
+and ff_hot (active bench, extracted core, last 10 us of the sign-off run).
 
 Passive and active mode
 -----------------------
@@ -283,8 +286,8 @@ on-resistance with its body diode, the comparators with their delay, offset and 
 output capacitor and load, and the rail current beyond the load. The model bench
 (tools/model_bench.py) takes every parameter from block simulations at the corner it runs at,
 runs the model and the whole circuit at 3.3 V peak and 1 mA, and prints the model's error on
-the mean rail. In the sign-off run of the table the error was -0.45 % at tt, 0.13 % at ss_cold,
--2.20 % at ss_hot and -1.86 % at ff_hot (signed, printed beside the magnitude that the row
+the mean rail. In the sign-off run of the table the error was -0.76 % at tt, -0.08 % at ss_cold,
+-2.32 % at ss_hot and -2.17 % at ff_hot (signed, printed beside the magnitude that the row
 holds). The model runs 60 cycles in about 11 s of CPU, against about 10 minutes for the whole
 circuit.
 

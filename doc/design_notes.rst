@@ -203,8 +203,10 @@ above the trip point, and this run ended on codes 14 and 14 where the first had 
 raw on both clock edges, four times 125 ns apart from 0.5 to 0.875 us into each bit, and keeps
 the bit when at least two of the four read 1. The four readings fall at four phases of the
 rail's 500 ns swing, and a drop with its tail covers at most two of them. Over the 30 samples
-at tt and at ss_cold the largest residual after the start deck is now TT_START and
-COLD_START mV, against 3.36 and 3.56 mV (trim bench, extracted comparator and DAC).
+a corner the largest residual after the start deck is now 1.74, 1.09, 1.67 and 2.12 mV at tt,
+ss_cold, ss_hot and ff_hot, against 3.36 and 3.56 mV at tt and ss_cold before (trim bench,
+extracted comparator and DAC, clean-clone CI run of 3bd77f2). The whole circuit's own search
+still ends on code 12 at tt, 1.33 mV.
 
 - The first vote took its readings from 0.25 to 0.625 us into each bit, the latest that a
   two-flip-flop synchroniser passes to the bit's last clock. It held the start deck to 1.70
@@ -541,6 +543,12 @@ block's PTAT current through both the pair's gm in weak inversion and the DAC un
 as n*kT/q, and a pair deeper in weak inversion cannot bring the spread below about 1.7. A unit
 current that does not follow temperature, for example a reference voltage across a resistor in
 a new bias leg, is the next attempt.
+
+With the comparator drawn again for the 2.5 V start (cascodes on both sides of the pair, the
+DAC's fixed units under the reference cascode), the reach figure is -0.89 to 0.90 at ss_cold and
+within -0.21 to 0.83 elsewhere over 30 samples a corner, inside the row, with the step from
+0.94 to 1.89 mV (clean-clone CI run of 3bd77f2, trim bench, extracted). The step still spreads
+about twofold; which of the cell's changes moved the ss_cold figure was not isolated.
 
 Attempts on the comparator's turn-off
 -------------------------------------

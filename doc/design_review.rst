@@ -218,7 +218,9 @@ severity, the fix or the reason for none, and the row or run that covers it now.
        run-minutes in crossrect: trim 110, reverse 61, active 58, model 49, start-up 27). Not
        met: about 1.8 times the 30 minute aim. The whole-circuit runs at their 1 ns step bound
        now take most of the time; fewer of them, or a latch that does not need the bound, is
-       the next step.
+       the next step. With the trim bench's start deck (about 70 s a sample) and the search's
+       vote added, the clean-clone run of 3bd77f2 took 5756 s (684 run-minutes; the reverse
+       runs 17 to 20 minutes each). Not met: about 3.2 times the aim.
      - CI's printed wall time and slowest runs
    * - U1
      - serious

@@ -1,4 +1,4 @@
-.. Written by tools/results_table.py from the clean-clone CI run of commit cefd8cb (2026-12-26); do not edit.
+.. Written by tools/results_table.py from the clean-clone CI run of commit 3bd77f2 (2026-12-27); do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -15,53 +15,53 @@
      - extracted core
    * - conversion_ratio
      - at least 0.85
-     - 0.9136
-     - 0.8976 (ss_hot)
+     - 0.9132
+     - 0.8957 (ss_hot)
      - extracted core
    * - efficiency
      - at least 72 %
-     - 88.1 %
-     - 86.02 % (ff_hot)
+     - 88.62 %
+     - 86.68 % (ff_hot)
      - extracted core
    * - reverse_charge
      - at most 10 %
-     - 18.41 %
-     - 22.19 % (ss_cold), not met
+     - 14.67 %
+     - 20.22 % (ss_cold), not met
      - extracted core
    * - residual_offset
      - at most 3 mV
-     - 1.298 mV
-     - 1.634 mV (ss_cold sample 16)
+     - 1.132 mV
+     - 1.509 mV (ss_cold sample 24)
      - extracted comparator and DAC
    * - untrimmed_offset
      - reported (stretch)
-     - 3.154 mV
-     - 3.327 mV (ff_hot, sigma of 30 samples)
+     - 3.462 mV
+     - 3.619 mV (ff_hot, sigma of 30 samples)
      - extracted comparator and DAC
    * - trim_step
      - at most 2 mV
-     - 1.395 mV
-     - 1.853 mV (ff_hot sample 12)
+     - 1.435 mV
+     - 1.893 mV (ff_hot sample 15)
      - extracted comparator and DAC
    * - trim_reach
      - at least -1, at most 1
-     - 0.8538
-     - -1.178 (ss_cold, 3sigma of 30 samples), not met
+     - 0.8275
+     - 0.9005 (ss_cold, 3sigma of 30 samples)
      - extracted comparator and DAC
    * - detector_release
      - at least 0 mV
      - 
-     - 200.9 mV (ss_cold)
+     - 132.3 mV (ss_cold)
      - extracted core
    * - rail_current
      - at most 180 uA
-     - 47.13 uA
-     - 47.13 uA (tt)
+     - 45.31 uA
+     - 45.31 uA (tt)
      - extracted core
    * - efficiency_typical
      - at least 85 % (stretch)
-     - 88.1 %
-     - 88.1 % (tt)
+     - 88.62 %
+     - 88.62 % (tt)
      - extracted core
    * - cold_start_2v2
      - at most 100 us (stretch)
@@ -70,8 +70,8 @@
      - extracted core
    * - main_tt
      - at least 0.85
-     - 0.9136
-     - 0.9136 (tt)
+     - 0.9132
+     - 0.9132 (tt)
      - extracted core
    * - switch_stability
      - at most 0
@@ -85,8 +85,8 @@
      - schematic
    * - model_agreement
      - at most 3 %
-     - 0.455 %
-     - 2.201 % (ss_hot)
+     - 0.7572 %
+     - 2.323 % (ss_hot)
      - model and extracted core
    * - logic_bench
      - at most 0
@@ -105,38 +105,38 @@
      - routed layout
    * - setup_slack
      - at least 0 ns
-     - 19.39 ns
-     - 19.39 ns (tt)
+     - 19.36 ns
+     - 19.36 ns (tt)
      - routed layout
    * - hold_slack
      - at least 0 ns
-     - 0.191 ns
-     - 0.191 ns (tt)
+     - 0.1422 ns
+     - 0.1422 ns (tt)
      - routed layout
    * - ratio_2v5
      - at least 0.85
-     - 0.8893
-     - 0.8893 (tt vpk=2.5)
+     - 0.8891
+     - 0.8891 (tt vpk=2.5)
      - extracted core
    * - ratio_5v0
      - at least 0.85
-     - 0.9372
-     - 0.9372 (tt vpk=5.0)
+     - 0.9367
+     - 0.9367 (tt vpk=5.0)
      - extracted core
    * - pin_over_vr
      - at most 300 mV
-     - 147.9 mV
-     - 209.3 mV (ss_hot)
+     - 137.5 mV
+     - 200.6 mV (ss_hot)
      - extracted core
    * - pin_over_vr_light
      - at most 300 mV
-     - 110.3 mV
-     - 154.4 mV (ss_hot)
+     - 114.4 mV
+     - 152 mV (ss_hot)
      - extracted core
    * - reverse_charge_light
      - at most 10 % (stretch)
-     - 32.2 %
-     - 37.79 % (ss_cold), not met
+     - 26.61 %
+     - 35.94 % (ss_cold), not met
      - extracted core
    * - raw_stability
      - at most 0
@@ -145,18 +145,28 @@
      - extracted core
    * - residual_active
      - at most 3 mV
-     - 1.262 mV
-     - 1.627 mV (ss_cold sample 16)
+     - 1.182 mV
+     - 1.546 mV (ff_hot sample 28)
      - extracted comparator and DAC
+   * - residual_start
+     - at most 3 mV
+     - 1.738 mV
+     - 2.125 mV (ff_hot sample 23)
+     - extracted comparator and DAC
+   * - residual_start_circuit
+     - at most 3 mV
+     - 1.327 mV
+     - 1.327 mV (tt)
+     - extracted core
    * - trim_noise
      - reported (stretch)
-     - 0.2382 mV
-     - 0.2638 mV (ss_hot sample 16)
+     - 0.5875 mV
+     - 1.003 mV (ss_hot sample 22)
      - extracted comparator and DAC
    * - trim_noise_shift
      - reported (stretch)
-     - -0.7437 mV
-     - -1.309 mV (ss_hot sample 23)
+     - 1.083 mV
+     - 1.083 mV (tt sample 27)
      - extracted comparator and DAC
    * - switch_resistance
      - at most 22 ohm
@@ -185,18 +195,18 @@
      - schematic
    * - comparator_turn_off
      - at most 4 ns
-     - 17.04 ns
-     - 18.49 ns (ss_cold), not met
+     - 16.1 ns
+     - 17.38 ns (ss_cold), not met
      - extracted comparator and DAC
    * - comparator_current
      - at most 30 uA
-     - 20.29 uA
-     - 28.28 uA (ff_hot)
+     - 19.59 uA
+     - 27.73 uA (ff_hot)
      - extracted comparator and DAC
    * - comparator_big
      - at least 50 mV, at most 200 mV
-     - 90.59 mV
-     - 68.17 mV (ss_cold)
+     - 89.68 mV
+     - 67.77 mV (ss_cold)
      - extracted comparator and DAC
    * - gate_drive_delay
      - at most 3 ns
@@ -210,13 +220,13 @@
      - schematic and RTL
    * - brownout_passive
      - at most 1 us
-     - 0.967 us
-     - 0.967 us (tt)
+     - 0.9673 us
+     - 0.9673 us (tt)
      - extracted core
    * - brownout_reverse
      - at most 50 mA
-     - 34.17 mA
-     - 34.17 mA (tt)
+     - 35.86 mA
+     - 35.86 mA (tt)
      - extracted core
    * - powerup_early_act
      - at most 0
