@@ -29,7 +29,8 @@ set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # asynchronous inputs
-# raw_a and raw_b meet two-stage synchronisers, and por_n, en and bias_ok clear registers
+# raw_a and raw_b are read by one flip-flop on each clock edge, which settles for half a clock
+# or a whole one before the search's vote takes it, and por_n, en and bias_ok clear registers
 # at once and are released by the clock (bias_ok also releases en_b and the trim codes,
 # which hold their value at that edge). Bound each path to a tenth of the period and drop
 # the hold and removal checks, which mean nothing for a signal with no clock.
