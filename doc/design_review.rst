@@ -154,7 +154,8 @@ severity, the fix or the reason for none, and the row or run that covers it now.
        DAC unit follows the bias block's PTAT current, not the pair's gm.
      - The trim was run again on the drawn comparator and DAC (fourth attempt). A unit current
        that does not follow temperature (a reference voltage across a resistor) is the next
-       step; it needs a new bias leg.
+       step; it needs a new bias leg. With the cell of U1 the row holds (-0.89 to 0.90 at
+       ss_cold, clean-clone run of 3bd77f2), and the step still spreads about twice.
      - trim_reach, trim_step (trim bench)
    * - T4
      - serious
