@@ -195,14 +195,15 @@ reaches further.
 The new cell did not end the second cause alone. With the start deck's phases half a step off
 the clock's grid, tt sample 29 and ss_cold sample 5 left 3.36 and 3.56 mV at the active rail
 (trim bench, extracted comparator and DAC, a clean-clone CI run of d784029 stopped after the
-tt samples and eleven ss_cold ones). In both the ripple's drop ended about 30 ns before a
-rising clock edge. In the tt sample's start deck, run again with the comparators' outputs
-saved, raw read low through each drop and some tens of ns after it at codes two or three steps
-above the trip point, and this run ended on codes 14 and 14 where the first had ended on 8 and
-11: the decision on such an edge hung on a few ns of the output's recovery. The logic now reads
-raw on both clock edges, four times 125 ns apart from 0.5 to 0.875 us into each bit, and keeps
-the bit when at least two of the four read 1. The four readings fall at four phases of the
-rail's 500 ns swing, and a drop with its tail covers at most two of them. Over the 30 samples
+tt samples and eleven ss_cold ones). In both the ripple's drop ended about 30 ns before every
+other rising clock edge. The tt sample's start deck, run again with the comparators' outputs
+saved, ended on codes 14 and 14 where the first run had ended on 8 and 11 (the search's rule
+gives 10 and 11), and raw toggled within each half cycle at codes up to five steps from the
+rule's, low through most drops: at this phase each bit's single reading hung on where in the
+swing it fell. The logic now reads raw on both clock edges, four times 125 ns apart from 0.5 to
+0.875 us into each bit, and keeps the bit when at least two of the four read 1. The four
+readings fall at four phases of the rail's 500 ns swing, so no one phase decides a bit. Over
+the 30 samples
 a corner the largest residual after the start deck is now 1.74, 1.09, 1.67 and 2.12 mV at tt,
 ss_cold, ss_hot and ff_hot, against 3.36 and 3.56 mV at tt and ss_cold before (trim bench,
 extracted comparator and DAC, clean-clone CI run of 3bd77f2). The whole circuit's own search

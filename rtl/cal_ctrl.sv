@@ -53,12 +53,12 @@ module cal_ctrl (
     assign reset_n = release_sync[1];
 
     // comparator outputs come from the rail domain, read on both clock edges
-    // During the search the passive rail drops by up to a quarter of a volt within about
-    // 100 ns at each commutation of the bridge, and for that time and some tens of ns after
-    // it raw can read low at codes a few steps above the trip point. Readings 125 ns apart
-    // over 375 ns fall at four phases of the rail's 500 ns swing, so at most two of them
-    // fall in a drop and its tail. Each reading is one flip-flop, which has half a clock or
-    // a whole one to settle before the vote takes it.
+    // During the search the passive rail swings by up to a quarter of a volt in each half
+    // cycle of the input, most of it within about 100 ns at each commutation of the bridge,
+    // and a single reading of raw can hang on where in that swing it falls. Readings 125 ns
+    // apart over 375 ns fall at four phases of the rail's 500 ns swing, so no one phase
+    // decides a bit. Each reading is one flip-flop, which has half a clock or a whole one to
+    // settle before the vote takes it.
     logic raw_a_pos, raw_b_pos, raw_a_neg, raw_b_neg;
 
     always_ff @(posedge clk or negedge reset_n) begin
