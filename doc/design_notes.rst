@@ -199,7 +199,7 @@ tt samples and eleven ss_cold ones). In both the ripple's drop ended about 30 ns
 other rising clock edge. The tt sample's start deck, run again with the comparators' outputs
 saved, ended on codes 14 and 14 where the first run had ended on 8 and 11 (the search's rule
 gives 10 and 11), and raw toggled within each half cycle at codes up to five steps from the
-rule's, low through most drops: at this phase each bit's single reading hung on where in the
+rule's, and low through the drops at code 15: at this phase each bit's single reading hung on where in the
 swing it fell. The logic now reads raw on both clock edges, four times 125 ns apart from 0.5 to
 0.875 us into each bit, and keeps the bit when at least two of the four read 1. The four
 readings fall at four phases of the rail's 500 ns swing, so no one phase decides a bit. Over
