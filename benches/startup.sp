@@ -1,4 +1,4 @@
-crossrect start-up from an empty output at 2.5 V peak and 20 uA
+crossrect start-up from an empty output at 2.5 V peak and 20 uA (a row's `at` may set vpk and iload)
 .param vpk=2.5 iload=20u amp_ratio=1 tstop=100u
 .include benches/lib/harness.spice
 * At reltol 2e-3 the run at 2.2 V peak (tt) stopped at 11.06 us with a time step too small;

@@ -9,9 +9,10 @@ Vcore vccd 0 {vdd}
 Brail rail_src 0 V = {vcal_3v3} + ({vact_3v3} - {vcal_3v3})*min(max((v(after) - 2m)/5m, 0), 1)
 Rrail rail_src vra 2
 
-* 4 MHz clock through a standard-cell buffer. The source is a smooth square with edges of about
-* 4 ns, because each corner of a pulse source is a breakpoint after which the step restarts
-* small; the buffer squares it (a third fewer time points, trip points within 2 uV).
+* 4 MHz clock straight into the logic's input bridge. The source is a smooth square with edges
+* of about 4 ns, because each corner of a pulse source is a breakpoint after which the step
+* restarts small. A kit buffer in the clock's path, which reaches nothing analog here on an
+* ideal core rail, took about a quarter of the run time in its fast edges.
 Bclock clock_src 0 V = {vdd}*(0.5 - 0.5*tanh(20*cos(2.513274123e7*time)))
 Rclock clock_src clock_in 200
 Venable en_src 0 {vdd}
@@ -53,8 +54,7 @@ Rpin_b pin_b_src vinn 100
 xrig vinp vinn vra vccd 0 por_c bias_ok raw_a_c raw_b_c en_b cal_a cal_b
 + ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 act trim_rig
 * after the rig, so that the rig's comparators draw the code deck's mismatch
-Xclock clock_in 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
-xlogic clk en por_c bias_ok raw_a_c raw_b_c vccd 0 en_b cal_a cal_b
+xlogic clock_in en por_c bias_ok raw_a_c raw_b_c vccd 0 en_b cal_a cal_b
 + ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 act active cal_ctrl_cosim
 
 .tran 2n 60u 0 20n

@@ -1,12 +1,13 @@
-crossrect trim search by the calibration logic on the passive rail of a 2.5 V peak start
+crossrect trim search by the calibration logic on the passive rail of a start from an empty output
 * Body of a deck that tools/trim_bench.py completes with the models and cells.
 .include benches/lib/trim_rig.spice
 .include spice/cosim/cal_ctrl_cosim.spice
 
 Vcore vccd 0 {vdd}
 
-* The rail follows the whole circuit's passive rail at a 2.5 V peak and 20 uA during the
-* search (start-up bench, extracted core). Its level falls from start_rail to end_rail over
+* The rail follows the whole circuit's passive rail during the search at a 2.5 V peak and
+* 20 uA, or at a 5.0 V peak and 100 uA (start-up bench, extracted core), from the parameters
+* that tools/trim_bench.py gives. Its level falls from start_rail to end_rail over
 * the 5 us of the search, and in each half cycle of the input it rises by ripple and then
 * drops by as much within ripple_fall, where the passive bridge commutates and draws charge
 * back out of the rail. The ripple is locked to the clock, as the input is in the whole
@@ -20,7 +21,7 @@ Vswing swing 0 pwl(0 {-0.5*ripple} {500n - ripple_fall} {0.5*ripple} 500n {-0.5*
 Brail rail_src 0 V = {start_rail} + ({end_rail} - {start_rail})*min(v(droop), 1) + v(swing)
 Rrail rail_src vra 2
 
-* 4 MHz clock through a standard-cell buffer, as in the search deck
+* 4 MHz clock straight into the logic, as in the search deck
 Bclock clock_src 0 V = {vdd}*(0.5 - 0.5*tanh(20*cos(2.513274123e7*time)))
 Rclock clock_src clock_in 200
 Venable en_src 0 {vdd}
@@ -38,17 +39,24 @@ Rpin_b pin_b_src vinn 100
 xrig vinp vinn vra vccd 0 por_c bias_ok raw_a_c raw_b_c en_b cal_a cal_b
 + ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 act trim_rig
 * after the rig, so that the rig's comparators draw the code deck's mismatch
-Xclock clock_in 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
-xlogic clk en por_c bias_ok raw_a_c raw_b_c vccd 0 en_b cal_a cal_b
+xlogic clock_in en por_c bias_ok raw_a_c raw_b_c vccd 0 en_b cal_a cal_b
 + ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 act active cal_ctrl_cosim
 
+* The run ends 50 ns after cal falls, from when the codes hold, and reads them there: droop
+* stands above 0.5 only once cal has been high for 2.5 us.
+Cended ended 0 1
+Rended ended 0 1e12
+Bended 0 ended I = (v(droop) > 0.5 && v(cal_a) < {0.25*vdd}) ? 1e7 : 0
+
 .tran 2n 30u 0 20n
-.option reltol=3e-3
+* This deck gives only the codes, and the trip deck reads their trip points at DC. At reltol
+* 1e-2 the 5.0 V start ran in 60 % of the time of 3e-3 (tt, one sample), and with the clock's
+* buffer taken out and the run ending at cal's fall as well, the codes agreed with those of
+* 3e-3 in all 16 searches compared (both starts, four samples at tt and at ss_cold).
+.option reltol=1e-2
 .control
-save v(vra) v(vccd) v(active) v(cal_a) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4)
-* The codes hold from cal's fall, a microsecond before active mode. The stop level lies
-* above half of the highest core rail (1.98 V).
-stop when v(active) > 1.4
+save v(vra) v(vccd) v(cal_a) v(ended) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4)
+stop when v(ended) > 0.5
 run
 let half = 0.5*vecmax(v(vccd))
 meas tran t_cal when v(cal_a)=half rise=1

@@ -191,7 +191,13 @@ passive rail of a 2.5 V peak start at 20 uA, which droops by up to 180 mV over t
 swings by 80 to 260 mV within each half cycle as the whole circuit's does, and reads it at
 that input's active rail (2.415 V). residual_start_circuit reads the codes that the whole
 circuit's own search ends on from an empty output at 2.5 V peak and 20 uA, at the same rail
-and without mismatch.
+and without mismatch. residual_start_5v0 and residual_start_circuit_5v0 do the same at the top
+of the input range, a 5.0 V peak start at 100 uA, whose passive rail sits at 4.27 to 4.52 V
+during the search and swings by 270 to 570 mV within each half cycle over the corners
+(start-up deck, extracted core), and read the trip points at that input's active rail
+(4.86 V). comparator_ramp counts raw's rising edges as the pin ramps at 10 mV/us through the
+trip point on rails of 1.7, 3.0 and 4.9 V: one clean edge, so that the search's readings near
+its final codes are not left to an output that relaxes back and forth.
 
 The pin_over_vr and pin_over_vr_light rows hold the excess of a pin over VR that lasts 5 ns
 while that pin's lead gate is off, so that the switch's body diode carries the current. They
@@ -254,9 +260,11 @@ GDS that ``make layout`` writes.
        bands every 2.5 um across the fingers to the pin trunks, the VSS columns and the VR bar,
        guard rings on every device, the 10 pF snubber as six MIM units
    * - comparator
-     - 138.1 x 61.0 um
+     - 165.5 x 61.0 um
      - input pair ABBA with end dummies, the two cascodes side by side with outer dummies, sinks
-       and input switches in matched rows with dummies, the decision stage next to the spine
+       and input switches in matched rows with dummies, the decision stage next to the spine,
+       kb2's 250 fF capacitor at the left end of the sink row and kb2's tracks outermost, away
+       from the output stage
    * - trim_dac
      - 145.7 x 61.2 um
      - 7 x 7 common-centroid array of units (bit 0 in the middle, every bit mirrored through it,

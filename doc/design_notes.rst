@@ -551,6 +551,51 @@ within -0.21 to 0.83 elsewhere over 30 samples a corner, inside the row, with th
 0.94 to 1.89 mV (clean-clone CI run of 3bd77f2, trim bench, extracted). The step still spreads
 about twofold; which of the cell's changes moved the ss_cold figure was not isolated.
 
+Drawn comparator relaxing near its trip point
+---------------------------------------------
+
+Once drawn, the comparator gave several edges of raw where its input crossed the trip point
+slowly: with code 16 and cal released, a ramp of 10 mV/us from 15 mV below vr to 15 mV above
+it gave 2 to 7 rising edges over rails of 1.7, 3.0 and 4.9 V and the four corners
+(comparator_ramp deck, extracted comparator and DAC), and 64 at 1 mV/us on a 4.9 V rail at
+ss_cold. The schematic gives one. Held within a millivolt or two of the trip, raw relaxed back
+and forth at 20 to 25 MHz, and the search's shorted input sits there near its final codes.
+From an empty output at 5.0 V peak and 100 uA at ss_cold the whole circuit's search ended on
+codes 17 and 19 and left 2.13 mV at the 4.9 V active rail (start-up deck, extracted core),
+and the trim bench's start deck on that input's passive rail left 2.06 and 1.86 mV on its first
+two samples (the draws that the old netlist gives for those seeds), where the redrawn cell
+leaves 0.12 to 0.54 mV on the first four. Neither run went above 3 mV, so the fault shows in
+these benches as the ramp's edges and as residuals several times the redrawn cell's.
+
+The cause was the wiring's capacitance from the output stage to kb2, the gate of the
+reference sink's cascode. The tracks of x2 and kb2 ran side by side for about 20 um in the
+gate channel of the sink row, 2.41 fF in the extraction, and kb2 carries only the quarter
+microampere of xkp2 into the long xkd3, so each edge of raw moved it, and with it the trip
+point, by more than the input's overdrive. With that one capacitor taken out of
+the extracted netlist the ramp gave one edge at every rail; taking out the smaller ones from x2
+to vc, tg and x1 left the edges.
+
+The layout script now routes kb2 last in its channels, outermost, with nb between it and x2,
+which leaves under 0.4 fF from x2 to kb2, and a 96 um2 NMOS (xc_kb2, about 250 fF) holds kb2
+to vss. Either alone gave one edge at 10 mV/us at tt; with the capacitor alone at 150 fF the
+4.9 V rail at ss_cold still gave two. Marking kb2 as a quiet net instead spread the channels,
+lengthened tp by 0.8 fF and delayed turn-off by 0.08 ns at tt, so it was not kept. The
+comparator_ramp row now holds one rising edge at every corner (extracted), and the
+residual_start_5v0 and residual_start_circuit_5v0 rows run the search on a 5.0 V start's rail.
+
+Trim decks slowed by the clock's buffer
+---------------------------------------
+
+The search on a 5.0 V start's rail took about 110 s a sample beside about 50 s for the 2.5 V
+start, on top of a bench that already set most of CI's time. In the decks that run the logic,
+a 4 MHz clock through a kit buffer cost most of the idle wait before the search: the first
+5.2 us ran in 10 s with the clock held, in 28 s with the clock straight into the logic and in
+44 s through the buffer (tt, one sample, runs side by side). The trim decks' core rail is an
+ideal source, so the buffer reached nothing analog, and the search and start decks now feed
+the clock straight in. The start decks, which give only codes, also end 50 ns after cal falls
+instead of at active mode and run at reltol 1e-2. Over four samples at tt and at ss_cold both
+starts found the same codes as before in all 16 searches.
+
 Attempts on the comparator's turn-off
 -------------------------------------
 

@@ -235,4 +235,10 @@ severity, the fix or the reason for none, and the row or run that covers it now.
        held code's temperature.
      - Sentences beside the results and in the calibration sequence.
      - README, datasheet
+   * - U3
+     - serious
+     - Drawn, raw relaxed back and forth near the trip point (2 to 7 edges on a slow ramp): x2's
+       track coupled 2.4 fF into kb2.
+     - kb2 routed outermost, 250 fF from kb2 to vss.
+     - comparator_ramp, residual_start_5v0, residual_start_circuit_5v0
 

@@ -18,6 +18,7 @@ set devices {
     xkb       nfet 2    2   1  vc     nb   vss
     xk_ref    nfet 25   2.5 1  tn     nb   vss
     xck_ref   nfet 6    1   1  tg     kb2  tn
+    xc_kb2    nfet 8    12  1  vss    kb2  vss
     xkb1      nfet 2    2   1  b1     nb   vss
     xb1       pfet 6    3   3  b1     b1   vra
     xkp2      pfet 4    4   2  kb2    b1   vra
@@ -49,9 +50,10 @@ set devices {
 # at the top, farthest from the NMOS, because pin swings below vss. The decision stage ends
 # both logic rows next to the spine, one part above the other, to keep d2 and x1 short.
 # xck_ref opens the right side of the sinks, so that tn stays on that side and kb2 rises in
-# the spine rather than beside d2.
+# the spine rather than beside d2. kb2's capacitor (xc_kb2) ends the left side, beside xkd3,
+# where kb2's track already starts, so that no matched unit moves and tp grows no longer.
 set rows {
-    sinks    {xkd3 xkb1 xkb xkd2 xkd1 xbig_n xi3_n xbig_read xkeep xclamp xi2_n xi1_n xread}
+    sinks    {xc_kb2 xc_kb2 xkd3 xkb1 xkb xkd2 xkd1 xbig_n xi3_n xbig_read xkeep xclamp xi2_n xi1_n xread}
              {xck_ref d xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref xk_pin xk_ref d}
     pair     {xbv xb2 xkp2 xkp xbig_p xi3_p xbig_pull xi2_p xi1_p xpull}
              {d xc_pin xc_ref d d xm_ref xm_pin xm_pin xm_ref d}
@@ -63,9 +65,11 @@ set rows {
 # the rails among them, rises in the spine between the sides, a net of one side next to its
 # rightmost contact, and a port of the right side at the right edge. Channels and the spine
 # keep this order. It puts d2 and x1 next to the units, and in the spine it keeps tp between
-# the rails and tg between vra and vr, away from vss.
+# the rails and tg between vra and vr, away from vss. kb2 comes last, so its tracks run
+# outermost with nb between them and x2: side by side, 2.4 fF from x2 let raw's edges kick
+# the sink's cascode and the comparator relaxed back and forth near its trip point.
 set ports {pin vr vra vss nb cal calb tp tn raw big}
-set net_order {d2 x1 vss tp vra tg vr tn yp yr kb kb2 kc x2 d3 raw big vc bv b1 s_pin s_ref s_pull nb cal calb pin}
+set net_order {d2 x1 vss tp vra tg vr tn yp yr kb kc x2 d3 raw big vc bv b1 s_pin s_ref s_pull nb cal calb pin kb2}
 set rail(pfet) vra
 set rail(nfet) vss
 

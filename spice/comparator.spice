@@ -33,13 +33,17 @@ xkb vc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * read as more than 1 mV of offset during the search. The cascode's gate kb2 hangs on a
 * replica of the pair's gate (b1) with a sink of its own, which holds below the rail where
 * vc reaches ground. A gate fed from tg made a loop that every fresh operating point had to
-* start, and the trim decks' DC points took four times as long.
+* start, and the trim decks' DC points took four times as long. kb2 carries a quarter
+* microampere, so xc_kb2 holds it to vss against what raw's edges couple in through the
+* wiring; without it each edge moved kb2, and with it the trip point, by more than a slow
+* input's overdrive, and the output relaxed back and forth.
 xk_ref tn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 5 uA, the pin side's 4 uA plus the diode's share
 xck_ref tg kb2 tn vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, its VGS at 7 uA leaves tn at 0.2 to 0.4 V over corners
 xkb1 b1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA from the 1 uA unit
 xb1 b1 b1 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xbv
 xkp2 kb2 b1 vra vra sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.25 uA, long, so its drain moves kb2 little, fingers as wide as xb1's because the models bin by finger width
 xkd3 kb2 kb2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, one VGS about 0.3 V above xck_ref's
+xc_kb2 vss kb2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 250 fF, holds kb2 against raw's edges through the wiring
 xk_pin tp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA from the 1 uA unit, 50 um2
 
 * keeper

@@ -28,3 +28,14 @@ def test_a_missed_crossing_fails():
     # a failed measure leaves the sentinel of 1 V, 1000 mV
     with pytest.raises(BenchError):
         startup_bench.residual({"trip_a_mv": 1000.0, "trip_b_mv": 0.2})
+
+
+@pytest.mark.parametrize("vpk,iload,rail", [(2.5, 20e-6, 2.415), (5.0, 100e-6, 4.86)])
+def test_each_start_reads_at_its_own_active_rail(vpk, iload, rail):
+    assert startup_bench.active_rail(vpk, iload) == pytest.approx(rail)
+
+
+@pytest.mark.parametrize("vpk,iload", [(3.3, 20e-6), (5.0, 20e-6)])
+def test_a_start_with_no_known_active_rail_fails(vpk, iload):
+    with pytest.raises(BenchError):
+        startup_bench.active_rail(vpk, iload)

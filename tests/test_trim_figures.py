@@ -25,9 +25,11 @@ def start(trip_a=0.3, trip_b=-0.4, code_a=15, code_b=17):
     return {"start_code_a": code_a, "start_code_b": code_b, "start_trip_a_mv": trip_a, "start_trip_b_mv": trip_b}
 
 
-def figures(trips_a, trips_b, found, quiet=QUIET, active_5v0=(0.1, -0.1), noise_mv=0.2, started=None):
+def figures(trips_a, trips_b, found, quiet=QUIET, active_5v0=(0.1, -0.1), noise_mv=0.2, started=None,
+            started_5v0=None):
     started = start() if started is None else started
-    return trim_figures.figures(trips_a, trips_b, found, quiet, active_5v0, noise_mv, started)
+    started_5v0 = start(0.2, -0.5, 14, 18) if started_5v0 is None else started_5v0
+    return trim_figures.figures(trips_a, trips_b, found, quiet, active_5v0, noise_mv, started, started_5v0)
 
 
 def test_untrimmed_and_step():
@@ -162,6 +164,19 @@ def test_start_residual_takes_the_worse_comparator(trip_a, trip_b, expected):
     assert (result["start_code_a"], result["start_code_b"]) == (15, 17)
 
 
+def test_start_5v0_code_out_of_range_fails():
+    with pytest.raises(trim_figures.FigureError):
+        figures(line(0.0, 1.5), line(0.0, 1.5), search(0.1, 0.1), started_5v0=start(code_a=32))
+
+
+@pytest.mark.parametrize("trip_a,trip_b,expected", [(0.3, -3.9, 3.9), (3.9, 0.3, 3.9)])
+def test_start_5v0_residual_is_its_own(trip_a, trip_b, expected):
+    result = figures(line(0.0, 1.5), line(0.0, 1.5), search(0.1, 0.1), started_5v0=start(trip_a, trip_b, 21, 21))
+    assert result["residual_start_5v0_mv"] == pytest.approx(expected)
+    assert result["residual_start_mv"] == pytest.approx(0.4)
+    assert (result["start_5v0_code_a"], result["start_5v0_code_b"]) == (21, 21)
+
+
 def test_start_log_needs_both_codes():
     log = "start_code_a = 12\nstart_rail_min_v = 2.1\n"
     with pytest.raises(trim_bench.BenchError):
@@ -175,9 +190,14 @@ def test_start_log_with_no_trim_code_fails(value):
         trim_bench.start_codes(f"start_code_a = 12\nstart_code_b = {value}\n")
 
 
-def test_start_rails_of_an_unknown_corner_fail():
+@pytest.mark.parametrize("rails", [trim_bench.START_RAILS, trim_bench.START_5V0_RAILS])
+def test_start_rails_of_an_unknown_corner_fail(rails):
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.start_rails("warm", 1)
+        trim_bench.start_rails("warm", 1, rails)
+
+
+def test_both_starts_know_every_corner():
+    assert set(trim_bench.START_RAILS) == set(trim_bench.START_5V0_RAILS)
 
 
 @pytest.mark.parametrize("seed,delay_ns", [(1, 31.25), (2, 93.75), (5, 281.25), (8, 468.75), (9, 31.25), (30, 343.75)])

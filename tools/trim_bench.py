@@ -9,8 +9,9 @@ code with the bench setting the DAC and applies the search's rule at DC. The sea
 cal_ctrl search with that noise at the comparator inputs on the calibration rail of a 3.3 V
 peak, then ramps the pins slowly through the rail to find the trip point that the search left,
 at the calibration rail and at the active one. The start deck searches on the passive rail of
-a 2.5 V peak start, with its droop and ripple, and the trip deck reads the trip points at the
-codes it found at that input's active rail, at DC.
+a 2.5 V peak start at 20 uA, and again on that of a 5.0 V peak start at 100 uA, each with its
+droop and ripple, and the trip deck reads the trip points at the codes each search found at
+that input's active rail, at DC.
 """
 
 import os
@@ -41,6 +42,22 @@ START_RAILS = {
     "ff_hot": {"start_rail": 2.10, "end_rail": 2.11, "ripple": 0.16},
 }
 START_ACTIVE_RAIL = 2.415
+
+# The same at a 5.0 V peak and 100 uA (start-up deck at that input, extracted core, one run at
+# each corner). There the passive bridge draws the rail down by a few hundred millivolts in
+# about 150 ns near each zero crossing of the input and the rail then recovers; the largest
+# swing within a half cycle is again the ripple. The active rail is the settled one at tt
+# (the same deck run on to 45 us).
+START_5V0_RAILS = {
+    "tt": {"start_rail": 4.40, "end_rail": 4.39, "ripple": 0.47},
+    "ss_cold": {"start_rail": 4.50, "end_rail": 4.52, "ripple": 0.57},
+    "ss_hot": {"start_rail": 4.27, "end_rail": 4.27, "ripple": 0.27},
+    "ff_hot": {"start_rail": 4.32, "end_rail": 4.32, "ripple": 0.31},
+}
+START_5V0_ACTIVE_RAIL = 4.86
+
+# the starts that the trim bench runs: figure prefix, rails of the search, active rail
+STARTS = (("start", START_RAILS, START_ACTIVE_RAIL), ("start_5v0", START_5V0_RAILS, START_5V0_ACTIVE_RAIL))
 PHASE_STEPS = 8
 PHASE_STEP_S = 62.5e-9
 # a trip point beyond the trip deck's coarse sweep is no crossing at all
@@ -134,15 +151,15 @@ def start_codes(log):
     return codes
 
 
-def start_rails(corner, seed):
-    if corner not in START_RAILS:
-        raise BenchError(f"no passive rail of a 2.5 V start is known for corner {corner}")
-    return dict(START_RAILS[corner], ripple_delay=((seed - 1) % PHASE_STEPS + 0.5) * PHASE_STEP_S)
+def start_rails(corner, seed, rails=START_RAILS):
+    if corner not in rails:
+        raise BenchError(f"no passive rail of this start is known for corner {corner}")
+    return dict(rails[corner], ripple_delay=((seed - 1) % PHASE_STEPS + 0.5) * PHASE_STEP_S)
 
 
-def trip_points(code_a, code_b, rail):
+def trip_points(code_a, code_b, rail, name="start_trip"):
     """Both comparators' trip points (mV) at DC at the given codes and rail, from the trip deck."""
-    trips = printed(run_deck("start_trip", "benches/start_trip.sp",
+    trips = printed(run_deck(name, "benches/start_trip.sp",
                              {"code_a": code_a, "code_b": code_b, "vrail": rail}),
                     ["trip_a_mv", "trip_b_mv"], "trip")
     return checked_trips(trips)
@@ -190,12 +207,15 @@ def main():
         search = search_results(search_log)
         corner = os.environ.get("SIGNOFF_CORNER", "")
         seed = int(os.environ.get("SIGNOFF_SEED", "1"))
-        start_params = dict(start_rails(corner, seed), noise_sigma=noise * 1e-3)
-        code_a, code_b = start_codes(run_deck("trim_start", "benches/trim_start.sp", start_params))
-        trips = trip_points(code_a, code_b, START_ACTIVE_RAIL)
-        start = {"start_code_a": code_a, "start_code_b": code_b, "start_trip_a_mv": trips["trip_a_mv"],
-                 "start_trip_b_mv": trips["trip_b_mv"]}
-        figures = trim_figures.figures(trips_a, trips_b, search, quiet, active_5v0, noise, start)
+        starts = {}
+        for name, rails, active_rail in STARTS:
+            start_params = dict(start_rails(corner, seed, rails), noise_sigma=noise * 1e-3)
+            code_a, code_b = start_codes(run_deck(f"trim_{name}", "benches/trim_start.sp", start_params))
+            trips = trip_points(code_a, code_b, active_rail, f"{name}_trip")
+            starts[name] = {"start_code_a": code_a, "start_code_b": code_b, "start_trip_a_mv": trips["trip_a_mv"],
+                            "start_trip_b_mv": trips["trip_b_mv"]}
+        figures = trim_figures.figures(trips_a, trips_b, search, quiet, active_5v0, noise, starts["start"],
+                                       starts["start_5v0"])
     except (BenchError, trim_figures.FigureError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

@@ -40,19 +40,21 @@ def noise_shift(trips, searched, quiet):
     return abs(trips[searched]) - abs(trips[quiet])
 
 
-def figures(trips_a, trips_b, search, quiet, active_5v0, noise_mv, start):
+def figures(trips_a, trips_b, search, quiet, active_5v0, noise_mv, start, start_5v0):
     """Figures of one sample.
 
     quiet holds the codes that the search's rule gives at DC without noise, active_5v0 the
     trip points (mV) at the active rail of a 5.0 V peak with the codes of its calibration rail,
-    and start the codes and active-rail trip points of the search on a 2.5 V start's rail.
+    start the codes and active-rail trip points of the search on a 2.5 V start's rail, and
+    start_5v0 the same on a 5.0 V start's rail.
     """
     if len(trips_a) != 32 or len(trips_b) != 32:
         raise FigureError("a trip point per code is needed")
     code_a, code_b = int(search["search_code_a"]), int(search["search_code_b"])
     quiet_a, quiet_b = int(quiet["quiet_code_a"]), int(quiet["quiet_code_b"])
     start_a, start_b = int(start["start_code_a"]), int(start["start_code_b"])
-    for code in (code_a, code_b, quiet_a, quiet_b, start_a, start_b):
+    high_a, high_b = int(start_5v0["start_code_a"]), int(start_5v0["start_code_b"])
+    for code in (code_a, code_b, quiet_a, quiet_b, start_a, start_b, high_a, high_b):
         if not 0 <= code < 32:
             raise FigureError(f"code {code} is out of range")
     active_3v3 = max(abs(search["search_active_trip_a_mv"]), abs(search["search_active_trip_b_mv"]))
@@ -70,6 +72,7 @@ def figures(trips_a, trips_b, search, quiet, active_5v0, noise_mv, start):
         "residual_active_3v3_mv": active_3v3,
         "residual_active_5v0_mv": active_5v0_worst,
         "residual_start_mv": max(abs(start["start_trip_a_mv"]), abs(start["start_trip_b_mv"])),
+        "residual_start_5v0_mv": max(abs(start_5v0["start_trip_a_mv"]), abs(start_5v0["start_trip_b_mv"])),
         "noise_mv": noise_mv,
         "noise_shift_mv": max(noise_shift(trips_a, code_a, quiet_a), noise_shift(trips_b, code_b, quiet_b)),
         "code_a": code_a,
@@ -78,5 +81,7 @@ def figures(trips_a, trips_b, search, quiet, active_5v0, noise_mv, start):
         "quiet_code_b": quiet_b,
         "start_code_a": start_a,
         "start_code_b": start_b,
+        "start_5v0_code_a": high_a,
+        "start_5v0_code_b": high_b,
         "t_active_us": search["search_t_active_us"],
     }

@@ -99,7 +99,12 @@ rails of those inputs (3.11 and 4.79 V). residual_start runs the search on the p
 a 2.5 V peak start at 20 uA, with the whole circuit's droop and ripple over the search, and
 reads it at that input's active rail (2.415 V). residual_start_circuit reads the codes that
 the whole circuit's own search ends on from an empty output at 2.5 V peak and 20 uA, at the
-same rail and without mismatch. The pin_over_vr rows hold the excess of a pin over VR that
+same rail and without mismatch. residual_start_5v0 and residual_start_circuit_5v0 do the same
+at the top of the input range, a 5.0 V peak start at 100 uA, whose passive rail sits at 4.27
+to 4.52 V during the search and swings by 270 to 570 mV within each half cycle, and read the
+trip points at that input's active rail (4.86 V). comparator_ramp counts raw's rising edges as
+the pin ramps slowly through the trip point: one clean edge, so that the search's readings near
+the final codes are not left to an output that relaxes back and forth. The pin_over_vr rows hold the excess of a pin over VR that
 lasts 5 ns while that pin's lead gate is off, when the switch's body diode carries the
 current. They are not the drop across a conducting switch, which is larger while the lead
 segment conducts alone, just before the main segment joins: at 3.3 V peak and 1 mA a pin
