@@ -22,7 +22,8 @@ MARK_END = "<!-- end of results -->"
 NETLIST = {
     "startup": "extracted core", "active": "extracted core", "reverse": "extracted core",
     "detector": "extracted core", "brownout": "extracted core", "powerup": "extracted core",
-    "comparator": "extracted comparator and DAC", "trim": "extracted comparator and DAC",
+    "comparator": "extracted comparator and DAC", "comparator_ramp": "extracted comparator and DAC",
+    "trim": "extracted comparator and DAC",
     "bias": "schematic", "detector_thresholds": "schematic", "level_shift": "schematic",
     "gate_drive": "schematic", "cosim_check": "schematic and RTL", "logic": "RTL in Icarus",
     "flow": "routed layout", "model": "model and extracted core",
