@@ -596,6 +596,16 @@ the clock straight in. The start decks, which give only codes, also end 50 ns af
 instead of at active mode and run at reltol 1e-2. Over four samples at tt and at ss_cold both
 starts found the same codes as before in all 16 searches.
 
+Logic held in reset under a folder name with a dot
+--------------------------------------------------
+
+A clean-clone CI run from /tmp/ci.D9fw failed every command bench that co-simulates the logic
+(start-up, trim, model): ngspice's ivlng reported "mismatched XSPICE/co-simulator input counts:
+6/0", the logic never left reset, and the start-up runs timed out. The same trim deck with the
+same compiled logic copied under a folder without a dot ran clean; the plain decks, whose
+logic the sign-off copies into each run folder, were not touched. tools/trim_bench.py now
+copies build/rtl/cal_ctrl.vvp into each run folder and points the deck at the copy.
+
 Attempts on the comparator's turn-off
 -------------------------------------
 

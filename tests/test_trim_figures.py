@@ -210,3 +210,19 @@ def test_a_trip_beyond_the_sweep_fails():
     with pytest.raises(trim_bench.BenchError):
         trim_bench.checked_trips({"trip_a_mv": 0.4, "trip_b_mv": 1000.0})
     assert trim_bench.checked_trips({"trip_a_mv": 0.4, "trip_b_mv": -2.5})["trip_b_mv"] == -2.5
+
+
+def test_the_logic_runs_from_a_copy_in_the_run_folder(tmp_path):
+    source = os.path.join(trim_bench.ROOT, trim_bench.LOGIC)
+    assert os.path.isfile(source), "make rtl first"
+    lines = [f'.model x d_cosim simulation="ivlng" sim_args=["{source}"] delay=300p\n', "R1 a 0 1\n"]
+    moved = trim_bench.local_logic(lines, str(tmp_path))
+    assert moved[0] == '.model x d_cosim simulation="ivlng" sim_args=["./cal_ctrl.vvp"] delay=300p\n'
+    assert moved[1] == lines[1]
+    assert (tmp_path / "cal_ctrl.vvp").read_bytes() == open(source, "rb").read()
+
+
+def test_a_deck_without_the_logic_is_left_alone(tmp_path):
+    lines = ["R1 a 0 1\n"]
+    assert trim_bench.local_logic(lines, str(tmp_path)) == lines
+    assert not list(tmp_path.iterdir())

@@ -16,6 +16,7 @@ that input's active rail, at DC.
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -83,9 +84,25 @@ def inline(path, seen=()):
     return lines
 
 
+# ngspice's ivlng reads a co-simulation path with a dot in a folder's name as no module at all
+# (no ports, the logic held in reset), so each run gets its own copy of the compiled logic
+LOGIC = "build/rtl/cal_ctrl.vvp"
+
+
+def local_logic(lines, folder):
+    """The deck's lines with the compiled logic's path moved to a copy in the run folder."""
+    source = os.path.join(ROOT, LOGIC)
+    if not any(source in line for line in lines):
+        return lines
+    if not os.path.isfile(source):
+        raise BenchError(f"{LOGIC} is missing (make rtl)")
+    shutil.copyfile(source, os.path.join(folder, "cal_ctrl.vvp"))
+    return [line.replace(source, "./cal_ctrl.vvp") for line in lines]
+
+
 def run_deck(name, body, params=None):
     folder = os.environ["SIGNOFF_DIR"]
-    lines = inline(body)
+    lines = local_logic(inline(body), folder)
     deck = [lines[0], f'.include "{os.environ["SIGNOFF_HEADER"]}"\n', f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n']
     body_lines = lines[1:]
     while body_lines and body_lines[-1].strip().lower() in ("", ".end"):
